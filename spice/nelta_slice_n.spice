@@ -1,0 +1,120 @@
+.subckt nelta_slice_n VDDA VSSA H TAP TRP TRM VBN VBP PHI_R PHI_RB PHI_L PHI_LB TRIM3 TRIM2 TRIM1 TRIM0 Q
+
+* PREAMP TAIL
+* six bias units, 60 uA
+XT1 CS VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT2 CS VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT3 CS VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT4 CS VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT5 CS VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT6 CS VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PREAMP PAIR
+XI1 OUTH H CS VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=0.2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ wide for low Vgs, tail headroom at tap 16 and ss_cold
+XI2 OUTT TAP CS VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=0.2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as XI1
+
+* NEUTRALIZATION
+* Each dummy is half the pair's width with source and drain on the opposite output.
+* It stays off and puts the pair's gate-drain overlap across, so the release of the
+* reset leaves no net charge on H. An open source floats and lets the dummy conduct.
+XD1 OUTT H OUTT VSSA sky130_fd_pr__nfet_01v8_lvt W=10 L=0.2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XD2 OUTH TAP OUTH VSSA sky130_fd_pr__nfet_01v8_lvt W=10 L=0.2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* PREAMP LOADS
+XR1 VDDA OUTH VSSA sky130_fd_pr__res_high_po W=0.69 L=12.5 $ 6.6 kohm, outputs 0.2 V below VDDA, gain about 3.3
+XR2 VDDA OUTT VSSA sky130_fd_pr__res_high_po W=0.69 L=12.5 $ as XR1
+C1 OUTH VSSA 2f $ wire estimate
+C2 OUTT VSSA 2f $ wire estimate
+
+* PREAMP RESET
+XS1 OUTH PHI_RB OUTT VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small, its channel charge lifts both outputs at release
+
+* STRONGARM
+XL0 TL PHI_L VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clocked tail
+XL1 X1 OUTT TL VSSA sky130_fd_pr__nfet_01v8 W=4.6 L=0.3 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ L=0.3 for offset, width sets the finger ratio 0.61 / 4.6
+XL2 X2 OUTH TL VSSA sky130_fd_pr__nfet_01v8 W=4.6 L=0.3 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ as XL1
+XL3 O1 O2 X1 VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
+XL4 O2 O1 X2 VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XL3
+XL5 O1 O2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regeneration
+XL6 O2 O1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XL5
+XL7 O1 PHI_L VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ reset
+XL8 O2 PHI_L VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ reset
+XL9 X1 PHI_L VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ reset
+XL10 X2 PHI_L VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ reset
+
+* TRIM FINGERS
+* 1, 2 and 4 units a side, input device type and L
+XF1A X1 G1A TL VSSA sky130_fd_pr__nfet_01v8 W=0.61 L=0.3 ad=0.177 as=0.177 pd=1.8 ps=1.8
+XF1B X2 G1B TL VSSA sky130_fd_pr__nfet_01v8 W=0.61 L=0.3 ad=0.177 as=0.177 pd=1.8 ps=1.8
+XF2A X1 G2A TL VSSA sky130_fd_pr__nfet_01v8 W=1.22 L=0.3 ad=0.354 as=0.354 pd=3.02 ps=3.02
+XF2B X2 G2B TL VSSA sky130_fd_pr__nfet_01v8 W=1.22 L=0.3 ad=0.354 as=0.354 pd=3.02 ps=3.02
+XF4A X1 G4A TL VSSA sky130_fd_pr__nfet_01v8 W=2.44 L=0.3 ad=0.708 as=0.708 pd=5.46 ps=5.46
+XF4B X2 G4B TL VSSA sky130_fd_pr__nfet_01v8 W=2.44 L=0.3 ad=0.708 as=0.708 pd=5.46 ps=5.46
+
+* FINGER GATE CAPS
+* The finger channels form when the latch tail falls, and draw their charge from
+* the gates. About 50 fF a unit holds each gate within about 12 mV, or the step
+* would follow the kick.
+XK1A G1A VSSA sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XK1B G1B VSSA sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XK2A G2A VSSA sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XK2B G2B VSSA sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XK4A G4A VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XK4B G4B VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* TRIM SIGN
+* The trim references sit near 1.47 V, so a single PMOS pass device serves where a
+* transmission gate would double the device count.
+* Sign high puts the higher reference (TRP) on the X2 side, which raises the threshold.
+XN3 S3B TRIM3 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP3 S3B TRIM3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSA2 SA TRIM3 TRP VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSA4 SA S3B TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSB2 SB S3B TRP VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSB4 SB TRIM3 TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+C3 SA VSSA 2f $ wire estimate
+C4 SB VSSA 2f $ wire estimate
+
+* TRIM MAGNITUDE
+* Each finger gate takes SA or SB when its bit is set, else TRM on both sides.
+* The fingers then draw the same current at every code, so the latch operating
+* point, and with it the offset of its own devices, does not move with the code.
+XN0 S0B TRIM0 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP0 S0B TRIM0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG1A2 G1A S0B SA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG1A4 G1A TRIM0 TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG1B2 G1B S0B SB VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG1B4 G1B TRIM0 TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+XN1 S1B TRIM1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP1 S1B TRIM1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG2A2 G2A S1B SA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG2A4 G2A TRIM1 TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG2B2 G2B S1B SB VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG2B4 G2B TRIM1 TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+XN2 S2B TRIM2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP2 S2B TRIM2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG4A2 G4A S2B SA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG4A4 G4A TRIM2 TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG4B2 G4B S2B SB VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG4B4 G4B TRIM2 TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* SR LATCH
+* Inverters keep the latch state off O1 and O2, whose loads would otherwise
+* depend on the previous decision and add an offset that follows the last sample.
+XB1 A1 O1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB2 A1 O1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XB3 A2 O2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB4 A2 O2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* NOR pair, set by A1 rising
+XQ1 Q A2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQ2 Q QB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQ3 Q A2 Q1 VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XQ4 Q1 QB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XQ5 QB A1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQ6 QB Q VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQ7 QB A1 Q2 VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XQ8 Q2 Q VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+.ends nelta_slice_n

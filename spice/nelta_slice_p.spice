@@ -1,0 +1,121 @@
+.subckt nelta_slice_p VDDA VSSA H TAP TRP TRM VBN VBP PHI_R PHI_RB PHI_L PHI_LB TRIM3 TRIM2 TRIM1 TRIM0 Q
+
+* PREAMP TAIL
+* six bias units, 60 uA
+XT1 CS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT2 CS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT3 CS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT4 CS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT5 CS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT6 CS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* PREAMP PAIR
+* n-well on the common source, so no body effect
+XI1 OUTH H CS CS sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ lvt pfet matches poorly, area for offset and width for tail headroom
+XI2 OUTT TAP CS CS sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ as XI1
+
+* NEUTRALIZATION
+* Each dummy is half the pair's width with source and drain on the opposite output.
+* It stays off and puts the pair's gate-drain overlap across, so the release of the
+* reset leaves no net charge on H. An open source floats and lets the dummy conduct.
+XD1 OUTT H OUTT CS sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.6 ps=30.6
+XD2 OUTH TAP OUTH CS sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.6 ps=30.6
+
+* PREAMP LOADS
+XR1 OUTH VSSA VSSA sky130_fd_pr__res_high_po W=0.69 L=23 $ 11.5 kohm, outputs near 0.35 V, gain about 3
+XR2 OUTT VSSA VSSA sky130_fd_pr__res_high_po W=0.69 L=23 $ as XR1
+C1 OUTH VSSA 2f $ wire estimate
+C2 OUTT VSSA 2f $ wire estimate
+
+* PREAMP RESET
+XS1 OUTH PHI_R OUTT VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, its channel charge dips both outputs at release
+
+* STRONGARM
+XL0 TL PHI_LB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ clocked tail
+XL1 X1 OUTH TL VDDA sky130_fd_pr__pfet_01v8 W=8.8 L=0.3 ad=2.55 as=2.55 pd=18.2 ps=18.2 $ L=0.3 for offset, width sets the finger ratio 0.82 / 8.8
+XL2 X2 OUTT TL VDDA sky130_fd_pr__pfet_01v8 W=8.8 L=0.3 ad=2.55 as=2.55 pd=18.2 ps=18.2 $ as XL1
+XL3 O1 O2 X1 VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regeneration
+XL4 O2 O1 X2 VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XL3
+XL5 O1 O2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ regeneration
+XL6 O2 O1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as XL5
+XL7 O1 PHI_LB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset
+XL8 O2 PHI_LB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset
+XL9 X1 PHI_LB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset
+XL10 X2 PHI_LB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset
+
+* TRIM FINGERS
+* 1, 2 and 4 units a side, input device type and L
+XF1A X1 G1A TL VDDA sky130_fd_pr__pfet_01v8 W=0.82 L=0.3 ad=0.238 as=0.238 pd=2.22 ps=2.22
+XF1B X2 G1B TL VDDA sky130_fd_pr__pfet_01v8 W=0.82 L=0.3 ad=0.238 as=0.238 pd=2.22 ps=2.22
+XF2A X1 G2A TL VDDA sky130_fd_pr__pfet_01v8 W=1.64 L=0.3 ad=0.476 as=0.476 pd=3.86 ps=3.86
+XF2B X2 G2B TL VDDA sky130_fd_pr__pfet_01v8 W=1.64 L=0.3 ad=0.476 as=0.476 pd=3.86 ps=3.86
+XF4A X1 G4A TL VDDA sky130_fd_pr__pfet_01v8 W=3.28 L=0.3 ad=0.951 as=0.951 pd=7.14 ps=7.14
+XF4B X2 G4B TL VDDA sky130_fd_pr__pfet_01v8 W=3.28 L=0.3 ad=0.951 as=0.951 pd=7.14 ps=7.14
+
+* FINGER GATE CAPS
+* The finger channels form when the latch tail falls, and draw their charge from
+* the gates. About 50 fF a unit holds each gate within about 12 mV, or the step
+* would follow the kick.
+XK1A G1A VSSA sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XK1B G1B VSSA sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XK2A G2A VSSA sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XK2B G2B VSSA sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XK4A G4A VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XK4B G4B VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* TRIM SIGN
+* The trim references sit near 0.35 V, so a single NMOS pass device serves where a
+* transmission gate would double the device count.
+* Sign high puts the lower reference (TRM) on the X2 side, which raises the threshold.
+XN3 S3B TRIM3 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP3 S3B TRIM3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSA1 SA TRIM3 TRP VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSA3 SA S3B TRM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB1 SB S3B TRP VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB3 SB TRIM3 TRM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+C3 SA VSSA 2f $ wire estimate
+C4 SB VSSA 2f $ wire estimate
+
+* TRIM MAGNITUDE
+* Each finger gate takes SA or SB when its bit is set, else TRM on both sides.
+* The fingers then draw the same current at every code, so the latch operating
+* point, and with it the offset of its own devices, does not move with the code.
+XN0 S0B TRIM0 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP0 S0B TRIM0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG1A1 G1A TRIM0 SA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG1A3 G1A S0B TRM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG1B1 G1B TRIM0 SB VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG1B3 G1B S0B TRM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+XN1 S1B TRIM1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP1 S1B TRIM1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG2A1 G2A TRIM1 SA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG2A3 G2A S1B TRM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG2B1 G2B TRIM1 SB VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG2B3 G2B S1B TRM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+XN2 S2B TRIM2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP2 S2B TRIM2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG4A1 G4A TRIM2 SA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG4A3 G4A S2B TRM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG4B1 G4B TRIM2 SB VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG4B3 G4B S2B TRM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* SR LATCH
+* Inverters keep the latch state off O1 and O2, whose loads would otherwise
+* depend on the previous decision and add an offset that follows the last sample.
+XB1 A1 O1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB2 A1 O1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XB3 A2 O2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB4 A2 O2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* NAND pair, set by A1 falling
+XQ1 Q A1 Q1 VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XQ2 Q1 QB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XQ3 Q A1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XQ4 Q QB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XQ5 QB A2 Q2 VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XQ6 Q2 Q VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XQ7 QB A2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XQ8 QB Q VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+.ends nelta_slice_p

@@ -2,6 +2,9 @@ nelta comparator slices: delay, regeneration, tail headroom, kick
 .include ../spice/nelta_slice_p.spice
 .include ../spice/nelta_slice_n.spice
 .include ../spice/nelta_trimref.spice
+.include ../spice/nelta_bias.spice
+.include ../spice/nelta_clkgen.spice
+.include ../spice/nelta_ladder.spice
 
 .param od=12.5m
 .param swing=200m
@@ -9,55 +12,61 @@ nelta comparator slices: delay, regeneration, tail headroom, kick
 * SUPPLY
 vdda vdda 0 {vdd}
 
-* BIAS STAND-IN (until nelta_bias)
-ibn vdda vbn 10u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcbn vbn 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-ibp vbp 0 10u
-xbp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* BIAS
+xbias vdda 0 vbn vbp nelta_bias
 
-* PHASE STAND-IN (until nelta_clkgen)
-* PHI_R falls at 0.175 ns, PHI_L rises at 0.8 ns, both return at 2.5 ns
-vr r 0 pulse({vdd} 0 0.125n 0.1n 0.1n 2.225n 5n)
-vrb rb 0 pulse(0 {vdd} 0.125n 0.1n 0.1n 2.225n 5n)
-vl l 0 pulse(0 {vdd} 0.75n 0.1n 0.1n 1.6n 5n)
-vlb lb 0 pulse({vdd} 0 0.75n 0.1n 0.1n 1.6n 5n)
+* CLOCK FROM 50 OHM
+* Rising 50 % points are at 1 ns and 6 ns, and the second cycle is measured.
+vclk clks 0 pulse(0 {vdd} 0.95n 0.1n 0.1n 2.4n 5n)
+rclk clks clk 50
+xclk vdda 0 clk phib phit r rb l lb nelta_clkgen
 
-* TAP STAND-IN (until nelta_ladder)
-* one tap resistor per slice, so the cases do not kick each other
-vt15 t15 0 0.775
-vt16 t16 0 0.8
-rtpu t15 tpu 800
-rtpd t15 tpd 800
-rtnu t16 tnu 800
-rtnd t16 tnd 800
-rtpk t15 tpk 800
-rtpj t15 tpj 800
-rtnk t16 tnk 800
-rtnj t16 tnj 800
+* PHASE LOADS
+* T/H on PHI_B and PHI_T, then 100 fF of wire and the slices not placed here:
+* 11 PMOS and 12 NMOS slices, at 2 fF a reset gate and 15 fF a latch tail.
+cphib phib 0 100f
+cphit phit 0 100f
+cr r 0 122f
+crb rb 0 124f
+cl l 0 280f
+clb lb 0 265f
+
+* LADDERS
+* Each PMOS and NMOS slice pair has its own ladder, so that every tap carries
+* one slice as in the core and the cases do not kick each other.
+vrefp refp 0 1.2
+vrefn refn 0 0.4
+.subckt ladder refp refn t7 t8 t15 t16 t23 t24
+rp refp vp 1
+rn refn vn 1
+xl vp vn 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
++ t23 t24 t25 t26 t27 t28 t29 t30 t31 nelta_ladder
+c7 t7 0 5f
+c8 t8 0 5f
+c15 t15 0 5f
+c16 t16 0 5f
+c23 t23 0 5f
+c24 t24 0 5f
+.ends ladder
+xlu refp refn t7 t8 tpu tnu t23 t24 ladder
+xld refp refn u7 u8 tpd tnd u23 u24 ladder
+xlk refp refn v7 v8 tpk tnk v23 v24 ladder
+xlj refp refn w7 w8 tpj tnj w23 w24 ladder
 
 * TRIM REFERENCE
 * At code 0 every finger gate sits on TRM, so the reference still sets the latch bias.
-vt7 t7s 0 0.575
-vt8 t8s 0 0.6
-vt23 t23s 0 0.975
-vt24 t24s 0 1.0
-rt7 t7s t7 800
-rt8 t8s t8 800
-rt23 t23s t23 800
-rt24 t24s t24 800
 xref vdda 0 vbn vbp t7 t8 t23 t24 trpp trmp trpn trmn nelta_trimref
 
-* HELD INPUT STAND-IN (until nelta_th)
+* HELD INPUT FROM 50 OHM
 * The previous sample has the opposite sign, so Q must change in the measured cycle.
-vhpu hpus 0 pwl(0 {0.775-od} 3.5n {0.775-od} 3.6n {0.775+od})
-vhpd hpds 0 pwl(0 {0.775+od} 3.5n {0.775+od} 3.6n {0.775-od})
-vhnu hnus 0 pwl(0 {0.8-od} 3.5n {0.8-od} 3.6n {0.8+od})
-vhnd hnds 0 pwl(0 {0.8+od} 3.5n {0.8+od} 3.6n {0.8-od})
-rhpu hpus hpu 50
+* The 50 ohm of the noise cases is silent, because the T/H noise is not the preamp's.
+vhpu hpus 0 pwl(0 {0.775-od} 4.5n {0.775-od} 4.6n {0.775+od})
+vhpd hpds 0 pwl(0 {0.775+od} 4.5n {0.775+od} 4.6n {0.775-od})
+vhnu hnus 0 pwl(0 {0.8-od} 4.5n {0.8-od} 4.6n {0.8+od})
+vhnd hnds 0 pwl(0 {0.8+od} 4.5n {0.8+od} 4.6n {0.8-od})
+rhpu hpus hpu 50 noisy=0
 rhpd hpds hpd 50
-rhnu hnus hnu 50
+rhnu hnus hnu 50 noisy=0
 rhnd hnds hnd 50
 chpu hpu 0 1p
 chpd hpd 0 1p
@@ -65,8 +74,8 @@ chnu hnu 0 1p
 chnd hnd 0 1p
 
 * FLOATING INPUT FOR THE KICK
-* The switch opens at the sampling instant of the second cycle and leaves H on 1 pF.
-vhold hold 0 pwl(0 {vdd} 5.09n {vdd} 5.1n 0)
+* The switch opens at the second sampling edge of CLK and leaves H on 1 pF.
+vhold hold 0 pwl(0 {vdd} 5.99n {vdd} 6n 0)
 vhpk hpks 0 {0.775+swing}
 vhpj hpjs 0 {0.775-swing}
 vhnk hnks 0 {0.8+swing}
@@ -82,60 +91,63 @@ chnk hnk 0 1p
 chnj hnj 0 1p
 
 * SLICES
-* each slice gets its own 50 ohm phase drive and a 5 fF encoder input on Q
-.subckt drive r rb l lb ro rbo lo lbo
-rr r ro 50
-rrb rb rbo 50
-rl l lo 50
-rlb lb lbo 50
-.ends drive
-
-xdpu r rb l lb rpu rbpu lpu lbpu drive
-xpu vdda 0 hpu tpu trpp trmp vbn vbp rpu rbpu lpu lbpu 0 0 0 0 qpu nelta_slice_p
+* 5 fF encoder input on each Q
+xpu vdda 0 hpu tpu trpp trmp vbn vbp r rb l lb 0 0 0 0 qpu nelta_slice_p
 cqpu qpu 0 5f
-xdpd r rb l lb rpd rbpd lpd lbpd drive
-xpd vdda 0 hpd tpd trpp trmp vbn vbp rpd rbpd lpd lbpd 0 0 0 0 qpd nelta_slice_p
+xpd vdda 0 hpd tpd trpp trmp vbn vbp r rb l lb 0 0 0 0 qpd nelta_slice_p
 cqpd qpd 0 5f
-xdnu r rb l lb rnu rbnu lnu lbnu drive
-xnu vdda 0 hnu tnu trpn trmn vbn vbp rnu rbnu lnu lbnu 0 0 0 0 qnu nelta_slice_n
+xnu vdda 0 hnu tnu trpn trmn vbn vbp r rb l lb 0 0 0 0 qnu nelta_slice_n
 cqnu qnu 0 5f
-xdnd r rb l lb rnd rbnd lnd lbnd drive
-xnd vdda 0 hnd tnd trpn trmn vbn vbp rnd rbnd lnd lbnd 0 0 0 0 qnd nelta_slice_n
+xnd vdda 0 hnd tnd trpn trmn vbn vbp r rb l lb 0 0 0 0 qnd nelta_slice_n
 cqnd qnd 0 5f
 
-xdpk r rb l lb rpk rbpk lpk lbpk drive
-xpk vdda 0 hpk tpk trpp trmp vbn vbp rpk rbpk lpk lbpk 0 0 0 0 qpk nelta_slice_p
+xpk vdda 0 hpk tpk trpp trmp vbn vbp r rb l lb 0 0 0 0 qpk nelta_slice_p
 cqpk qpk 0 5f
-xdpj r rb l lb rpj rbpj lpj lbpj drive
-xpj vdda 0 hpj tpj trpp trmp vbn vbp rpj rbpj lpj lbpj 0 0 0 0 qpj nelta_slice_p
+xpj vdda 0 hpj tpj trpp trmp vbn vbp r rb l lb 0 0 0 0 qpj nelta_slice_p
 cqpj qpj 0 5f
-xdnk r rb l lb rnk rbnk lnk lbnk drive
-xnk vdda 0 hnk tnk trpn trmn vbn vbp rnk rbnk lnk lbnk 0 0 0 0 qnk nelta_slice_n
+xnk vdda 0 hnk tnk trpn trmn vbn vbp r rb l lb 0 0 0 0 qnk nelta_slice_n
 cqnk qnk 0 5f
-xdnj r rb l lb rnj rbnj lnj lbnj drive
-xnj vdda 0 hnj tnj trpn trmn vbn vbp rnj rbnj lnj lbnj 0 0 0 0 qnj nelta_slice_n
+xnj vdda 0 hnj tnj trpn trmn vbn vbp r rb l lb 0 0 0 0 qnj nelta_slice_n
 cqnj qnj 0 5f
+
+* LOAD COPIES AND THERMOMETER
+* The kit's res_high_po is silent in ngspice, so the thermal noise of the preamp
+* loads is added by hand from these copies and the circuit temperature.
+vrsp rsp 0 0.35
+xrsp rsp 0 0 sky130_fd_pr__res_high_po W=0.69 L=23
+vrsn rsn 0 0.2
+xrsn rsn 0 0 sky130_fd_pr__res_high_po W=0.69 L=12.5
+btemp celsius 0 v=temper
 
 .control
 set num_threads=1
-save vdda lpu lnu qpu qpd qnu qnd hpk hpj hnk hnj xpu.o1 xpu.o2 xpd.o1 xpd.o2 xnu.o1 xnu.o2 xnd.o1 xnd.o2 xpu.cs xnu.cs
+save vdda clk r l lb qpu qpd qnu qnd hpk hpj hnk hnj xpu.o1 xpu.o2 xpd.o1 xpd.o2 xnu.o1 xnu.o2 xnd.o1 xnd.o2 xpu.cs xnu.cs
 tran 1p 10n 0 2p
 linearize
 let half = vdda[0] / 2
-let late = 1 - (time gt 5.5n)
+let late = 1 - (time gt 6.5n)
 
 * CLOCK-TO-OUTPUT DELAY
 * Crossings are taken on the 1 ps grid as the first sample past half supply in the second cycle.
-let tlp = vecmin(time + (late + (v(lpu) lt half)))
-let tln = vecmin(time + (late + (v(lnu) lt half)))
-let delay_ns = (vecmin(time + (late + (v(qpu) lt half))) - tlp) * 1e9
+let tl = vecmin(time + (late + (v(l) lt half)))
+let delay_ns = (vecmin(time + (late + (v(qpu) lt half))) - tl) * 1e9
 print delay_ns
-let delay_ns = (vecmin(time + (late + (v(qpd) gt half))) - tlp) * 1e9
+let delay_ns = (vecmin(time + (late + (v(qpd) gt half))) - tl) * 1e9
 print delay_ns
-let delay_ns = (vecmin(time + (late + (v(qnu) lt half))) - tln) * 1e9
+let delay_ns = (vecmin(time + (late + (v(qnu) lt half))) - tl) * 1e9
 print delay_ns
-let delay_ns = (vecmin(time + (late + (v(qnd) gt half))) - tln) * 1e9
+let delay_ns = (vecmin(time + (late + (v(qnd) gt half))) - tl) * 1e9
 print delay_ns
+
+* PHASE TIMES
+* The PMOS slices fire on PHI_LB, whose edge is not aligned with PHI_L.
+let tr = vecmin(time + ((time lt 6n) + (v(r) gt half)))
+let tlb = vecmin(time + (late + (v(lb) gt half)))
+let tclk = vecmin(time + ((time lt 5.5n) + (v(clk) lt half)))
+let release_ns = (tr - tclk) * 1e9
+let latch_ns = (tl - tclk) * 1e9
+let skew_ps = (tlb - tl) * 1e12
+echo "reset release $&release_ns ns and PHI_L $&latch_ns ns after CLK, PHI_LB $&skew_ps ps after PHI_L"
 
 * REGENERATION
 * The latch output difference grows as exp(t / tau) between 0.1 V and 0.4 V.
@@ -160,9 +172,17 @@ end
 let tau_ps = tau_ps * 1e12
 print tau_ps
 
+* LATCH CLOCK START
+* first of PHI_L at 10 % and PHI_LB at 90 % of the supply
+let tstart = vecmin(time + (late + (v(l) lt 0.1 * vdda[0])))
+let tstartb = vecmin(time + (late + (v(lb) gt 0.9 * vdda[0])))
+if tstartb < tstart
+  let tstart = tstartb
+end
+
 * TAIL HEADROOM
 * mean over the amplifying phase, after reset release and before the latch clock
-let amplify = (time gt 5.5n) * (time lt 5.75n)
+let amplify = (time gt 6.5n) * (time lt tstart)
 let tail_vds_p = mean((v(vdda) - v(xpu.cs)) * amplify) / mean(amplify)
 let tail_vds_n = mean(v(xnu.cs) * amplify) / mean(amplify)
 print tail_vds_p
@@ -170,8 +190,8 @@ print tail_vds_n
 
 * KICK ON A FLOATING 1 PF HELD NODE
 * step from just after sampling to just before the latch clock, larger of the two signs
-let before = (time gt 5.11n) * (time lt 5.13n)
-let after = (time gt 5.72n) * (time lt 5.74n)
+let before = (time gt 6.01n) * (time lt 6.03n)
+let after = (time gt (tstart - 30p)) * (time lt (tstart - 10p))
 let kick1 = abs(mean(v(hpk) * after) / mean(after) - mean(v(hpk) * before) / mean(before))
 let kick2 = abs(mean(v(hpj) * after) / mean(after) - mean(v(hpj) * before) / mean(before))
 let kick_p_uv = 1e6 * kick1
@@ -186,5 +206,53 @@ if kick2 > kick1
 end
 print kick_p_uv
 print kick_n_uv
+
+* PREAMP NOISE
+* Estimate from .noise, since the devices make no noise in a transient. CLK is
+* held high, so the preamps are released and the latches decided, with H at the
+* tap. The output noise from 1 kHz to 100 GHz is referred to H through the DC
+* gain. Each load adds 4kT/R through the same output impedance, which follows
+* the gain when the pair's output resistance is ignored. The sums integrate on
+* the log grid of 20 points a decade.
+option sparse
+let high = vdda[0]
+alter vclk dc = high
+alter vhpu dc = 0.775
+alter vhpu ac = 1
+alter vhnu dc = 0.8
+alter vhnu ac = 1
+destroy all
+setplot const
+delete all
+op
+let loadp = 0.35 / abs(i(vrsp))
+let loadn = 0.2 / abs(i(vrsn))
+let fourkt = 4 * 1.380649e-23 * (v(celsius) + 273.15)
+set loadp = "$&loadp"
+set loadn = "$&loadn"
+set fourkt = "$&fourkt"
+
+noise v(xpu.outh, xpu.outt) vhpu dec 20 1k 100g
+setplot previous
+let gain = onoise_spectrum / inoise_spectrum
+let ndevice = mean(onoise_spectrum^2 * frequency) * length(frequency) * ln(10) / 20
+let nload = 2 * $fourkt * $loadp * mean((gain / gain[0])^2 * frequency) * length(frequency) * ln(10) / 20
+let noise_p = 1e6 * sqrt(ndevice + nload) / gain[0]
+set noise_p = "$&noise_p"
+
+noise v(xnu.outh, xnu.outt) vhnu dec 20 1k 100g
+setplot previous
+let gain = onoise_spectrum / inoise_spectrum
+let ndevice = mean(onoise_spectrum^2 * frequency) * length(frequency) * ln(10) / 20
+let nload = 2 * $fourkt * $loadn * mean((gain / gain[0])^2 * frequency) * length(frequency) * ln(10) / 20
+let noise_n = 1e6 * sqrt(ndevice + nload) / gain[0]
+set noise_n = "$&noise_n"
+
+echo "input noise $noise_p uV rms in the PMOS slice, $noise_n uV rms in the NMOS slice"
+let noise_uv_rms = $noise_p
+if $noise_n > $noise_p
+  let noise_uv_rms = $noise_n
+end
+print noise_uv_rms
 .endc
 .end

@@ -1,8 +1,63 @@
 nelta_th track-and-hold bench
 .include ../spice/nelta_th.spice
+.include ../spice/nelta_clkgen.spice
+.include ../spice/nelta_bias.spice
+.include ../spice/nelta_ladder.spice
+
+* PREAMP FRONT ENDS
+* Copies of the slices' preamp, reset switch and output wires, device for device, to be kept in step with
+* spice/nelta_slice_p.spice and spice/nelta_slice_n.spice. The StrongARM input pair stays only as gate load, held
+* in its evaluation state.
+.subckt th_load_p vdda vssa h tap vbp phi_r
+XT1 cs vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT2 cs vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT3 cs vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT4 cs vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT5 cs vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT6 cs vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XI1 outh h cs cs sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XI2 outt tap cs cs sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XD1 outt h outt cs sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XD2 outh tap outh cs sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XR1 outh vssa vssa sky130_fd_pr__res_high_po W=0.69 L=23
+XR2 outt vssa vssa sky130_fd_pr__res_high_po W=0.69 L=23
+C1 outh vssa 2f $ wire estimate
+C2 outt vssa 2f $ wire estimate
+XS1 outh phi_r outt vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL1 vdda outh vdda vdda sky130_fd_pr__pfet_01v8 W=8.8 L=0.3 ad=2.55 as=2.55 pd=18.2 ps=18.2
+XL2 vdda outt vdda vdda sky130_fd_pr__pfet_01v8 W=8.8 L=0.3 ad=2.55 as=2.55 pd=18.2 ps=18.2
+.ends th_load_p
+
+.subckt th_load_n vdda vssa h tap vbn phi_rb
+XT1 cs vbn vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT2 cs vbn vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT3 cs vbn vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT4 cs vbn vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT5 cs vbn vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT6 cs vbn vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI1 outh h cs vssa sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XI2 outt tap cs vssa sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XD1 outt h outt vssa sky130_fd_pr__nfet_01v8_lvt W=3 L=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XD2 outh tap outh vssa sky130_fd_pr__nfet_01v8_lvt W=3 L=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XR1 vdda outh vssa sky130_fd_pr__res_high_po W=0.69 L=12.5
+XR2 vdda outt vssa sky130_fd_pr__res_high_po W=0.69 L=12.5
+C1 outh vssa 2f $ wire estimate
+C2 outt vssa 2f $ wire estimate
+XS1 outh phi_rb outt vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL1 vssa outt vssa vssa sky130_fd_pr__nfet_01v8 W=4.6 L=0.3 ad=1.33 as=1.33 pd=9.78 ps=9.78
+XL2 vssa outh vssa vssa sky130_fd_pr__nfet_01v8 W=4.6 L=0.3 ad=1.33 as=1.33 pd=9.78 ps=9.78
+.ends th_load_n
 
 * SUPPLY
+* The T/H takes its supply through its own 0 V source, so power_mw is its own.
 Vdda vdda 0 {vdd}
+Vsense_th vdda vdda_th 0
+
+* REFERENCES THROUGH 1 OHM
+Vrefp vrefp_source 0 1.2
+Rrefp vrefp_source vrefp 1
+Vrefn vrefn_source 0 0.4
+Rrefn vrefn_source vrefn 1
 
 * INPUT, 50 OHM SOURCE
 Vsig src_sine 0 SIN(0.8 0.4 96.875meg)
@@ -10,30 +65,96 @@ Vstep src src_sine PULSE(0 0 0 10p 10p 1n 2n)
 Rsource src vin 50
 
 * CLOCK AND PHASES
-* CLK rises through 50 % at 5 ns and every 5 ns after. PHI_B falls at +0.10 ns and rises at +0.35 ns, PHI_T falls at +0.15 ns and rises at +2.5 ns.
+* CLK rises through 50 % at 5 ns and every 5 ns after.
 Vclk clk_source 0 PULSE(0 {vdd} 4.95n 100p 100p 2.4n 5n)
 Rclk clk_source clk 50
-Cclk clk 0 20f
-Vphi_b phi_b_source 0 PULSE({vdd} 0 5.05n 100p 100p 150p 5n)
-Rphi_b phi_b_source phi_b 50
-Vphi_t phi_t_source 0 PULSE({vdd} 0 5.10n 100p 100p 2.25n 5n)
-Rphi_t phi_t_source phi_t 50
+Xclkgen vdda 0 clk phi_b phi_t phi_r phi_rb phi_l phi_lb nelta_clkgen
+Cphi_r phi_r 0 100f $ wire estimate
+Cphi_rb phi_rb 0 100f $ wire estimate
+* The latch clocks are loaded as in the clock generator bench, because their return times set when the resets close again.
+Cphi_l phi_l 0 340f
+Cphi_lb phi_lb 0 325f
 
 * DEVICE UNDER TEST
-Xth vdda 0 vin h phi_b phi_t nelta_th
+Xth vdda_th 0 vin h phi_b phi_t nelta_th
+Ch h 0 60f $ wire estimate
 
-* PREAMP INPUT LOAD
-* The kit bins pfet_01v8_lvt from L = 0.35 only.
-Xload_p vdda h vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=15
-Xload_n 0 h 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-Cwire h 0 50f $ wire estimate
+* BIAS AND TAPS
+Xbias vdda 0 vbn vbp nelta_bias
+Xladder vrefp vrefn 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 nelta_ladder
+
+* TAP WIRES
+Ct1 t1 0 5f
+Ct2 t2 0 5f
+Ct3 t3 0 5f
+Ct4 t4 0 5f
+Ct5 t5 0 5f
+Ct6 t6 0 5f
+Ct7 t7 0 5f
+Ct8 t8 0 5f
+Ct9 t9 0 5f
+Ct10 t10 0 5f
+Ct11 t11 0 5f
+Ct12 t12 0 5f
+Ct13 t13 0 5f
+Ct14 t14 0 5f
+Ct15 t15 0 5f
+Ct16 t16 0 5f
+Ct17 t17 0 5f
+Ct18 t18 0 5f
+Ct19 t19 0 5f
+Ct20 t20 0 5f
+Ct21 t21 0 5f
+Ct22 t22 0 5f
+Ct23 t23 0 5f
+Ct24 t24 0 5f
+Ct25 t25 0 5f
+Ct26 t26 0 5f
+Ct27 t27 0 5f
+Ct28 t28 0 5f
+Ct29 t29 0 5f
+Ct30 t30 0 5f
+Ct31 t31 0 5f
+
+* PREAMP LOAD
+Xload1 vdda 0 h t1 vbp phi_r th_load_p
+Xload2 vdda 0 h t2 vbp phi_r th_load_p
+Xload3 vdda 0 h t3 vbp phi_r th_load_p
+Xload4 vdda 0 h t4 vbp phi_r th_load_p
+Xload5 vdda 0 h t5 vbp phi_r th_load_p
+Xload6 vdda 0 h t6 vbp phi_r th_load_p
+Xload7 vdda 0 h t7 vbp phi_r th_load_p
+Xload8 vdda 0 h t8 vbp phi_r th_load_p
+Xload9 vdda 0 h t9 vbp phi_r th_load_p
+Xload10 vdda 0 h t10 vbp phi_r th_load_p
+Xload11 vdda 0 h t11 vbp phi_r th_load_p
+Xload12 vdda 0 h t12 vbp phi_r th_load_p
+Xload13 vdda 0 h t13 vbp phi_r th_load_p
+Xload14 vdda 0 h t14 vbp phi_r th_load_p
+Xload15 vdda 0 h t15 vbp phi_r th_load_p
+Xload16 vdda 0 h t16 vbn phi_rb th_load_n
+Xload17 vdda 0 h t17 vbn phi_rb th_load_n
+Xload18 vdda 0 h t18 vbn phi_rb th_load_n
+Xload19 vdda 0 h t19 vbn phi_rb th_load_n
+Xload20 vdda 0 h t20 vbn phi_rb th_load_n
+Xload21 vdda 0 h t21 vbn phi_rb th_load_n
+Xload22 vdda 0 h t22 vbn phi_rb th_load_n
+Xload23 vdda 0 h t23 vbn phi_rb th_load_n
+Xload24 vdda 0 h t24 vbn phi_rb th_load_n
+Xload25 vdda 0 h t25 vbn phi_rb th_load_n
+Xload26 vdda 0 h t26 vbn phi_rb th_load_n
+Xload27 vdda 0 h t27 vbn phi_rb th_load_n
+Xload28 vdda 0 h t28 vbn phi_rb th_load_n
+Xload29 vdda 0 h t29 vbn phi_rb th_load_n
+Xload30 vdda 0 h t30 vbn phi_rb th_load_n
+Xload31 vdda 0 h t31 vbn phi_rb th_load_n
 
 * RON PROBE, OFF IN THE SINE RUN
 Iprobe h 0 PULSE(0 0 0 50p 50p 1n 2n)
 
 .control
 set num_threads=1
-save v(h) v(clk) v(vin) v(src) v(phi_b) v(phi_t) v(vdda) i(vdda)
+save v(h) v(clk) v(vin) v(src) v(phi_b) v(phi_t) v(vdda) i(vsense_th)
 save v(xth.boost_bottom) v(xth.boost_top) v(xth.bottom) v(xth.gate) v(xth.pass_gate) v(xth.phi_b_bar) v(xth.phi_t_bar) v(xth.pulldown) v(xth.trim_drive) v(xth.trim_stack) v(xth.well_reset)
 
 * SINE RUN
@@ -188,45 +309,62 @@ let stress = vecmax(pair)
 echo vmax_trimn2 = $&stress
 
 * POWER
-linearize v(h) v(clk) v(vdda) i(vdda)
+linearize v(h) v(clk) v(vdda) i(vsense_th)
 let first = 4200
 let last = 68199
 let supply = v(vdda)[0]
-let power = -mean(i(vdda)[first,last])*supply*1000
+let power = mean(i(vsense_th)[first,last])*supply*1000
 echo power_mw = $&power
 wrdata th_h.txt v(h) v(clk)
 
 * HELD ERROR AND RON
-* Slow input held at each level. H is read 0.8 ns after the edge at 10 ns. The probe then draws 1 mA through the switch in the next track phase and the drop is read just before the edge at 15 ns.
+* Slow input held at each level. The second sample (CLK at 10 ns) is compared with the source at the PHI_B fall and
+* read 0.8 ns after the CLK crossing, when the preamps have been released. The probe then draws 1 mA through the
+* switch once the next track phase has begun at every corner, and the drop is read just before the edge at 15 ns.
 set results = $curplot
 let worst = 0
-alter @iprobe[pulse] = [ 0 1m 12.6n 50p 50p 2.3n 100n ]
+alter @iprobe[pulse] = [ 0 1m 13.8n 50p 50p 1.1n 100n ]
 foreach level 0.4 0.6 0.8 1.0 1.2
   alter @vsig[sin] = [ $level 0 96.875meg ]
   tran 5p 16n
-  linearize v(h) v(src) v(vin)
+  let half = v(vdda)[0]/2
+  let edge = -1
+  let sampling = -1
+  meas tran edge when v(clk)=$&half rise=2 > /dev/null
+  meas tran sampling when v(phi_b)=$&half fall=2 > /dev/null
+  if edge < 9n | edge > 11n | sampling < edge
+    echo "no sampling edge near 10 ns at $level V"
+  else
+    let latch = edge + 0.8n
+    meas tran source find v(src) at=$&sampling > /dev/null
+    meas tran held find v(h) at=$&latch > /dev/null
+    let error = (held - source)*1000
+    if $level = 0.4
+      echo err_low_mv = $&error
+    end
+    if $level = 0.8
+      echo err_mid_mv = $&error
+    end
+    if $level = 1.2
+      echo err_high_mv = $&error
+    end
+  end
+  linearize v(h) v(vin)
   let drop = (v(vin)[2970] - v(h)[2970])/1m
   let {$results}.worst = ({$results}.worst + drop + abs({$results}.worst - drop))/2
-  let error = (v(h)[2160] - v(src)[2160])*1000
-  if $level = 0.4
-    echo err_low_mv = $&error
-  end
-  if $level = 1.2
-    echo err_high_mv = $&error
-  end
 end
 setplot $results
 echo ron_max_ohm = $&worst
 
 * TRACK BANDWIDTH
-* A 10 mV step at 13.9 ns in track. The area between the source and H over the step gives the Elmore time constant.
+* A 10 mV step at 13.9 ns in track. The area between the source and H up to 14.95 ns gives the Elmore time constant.
 alter @iprobe[pulse] = [ 0 0 0 50p 50p 1n 2n ]
 alter @vsig[sin] = [ 0.8 0 96.875meg ]
 alter @vstep[pulse] = [ 0 10m 13.9n 10p 10p 100n 200n ]
 tran 5p 16n
 linearize v(h) v(src)
 let start = 2770
-let stop = 3010
+let stop = 2990
 let lag = v(src)[start,stop] - v(h)[start,stop] - (v(src)[start] - v(h)[start])
 let tau = mean(lag)*(stop - start + 1)*5p/10m
 let bandwidth = 1/(2*pi*tau)/1e9

@@ -2,48 +2,47 @@ nelta trim search: production codes at 27 C and 1.8 V, offsets at the corner
 .include ../spice/nelta_slice_p.spice
 .include ../spice/nelta_slice_n.spice
 .include ../spice/nelta_trimref.spice
+.include ../spice/nelta_bias.spice
+.include ../spice/nelta_clkgen.spice
+.include ../spice/nelta_ladder.spice
 
 * SUPPLY
 vdda vdda 0 {vdd}
 
-* BIAS STAND-IN (until nelta_bias)
-ibn vdda vbn 10u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcbn vbn 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-ibp vbp 0 10u
-xbp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* BIAS
+xbias vdda 0 vbn vbp nelta_bias
 
-* PHASE STAND-IN (until nelta_clkgen)
-* one cycle from track: PHI_R falls at 0.175 ns, PHI_L rises at 0.8 ns
-vr rs 0 pulse({vdd} 0 0.125n 0.1n 0.1n 2.225n 5n)
-vrb rbs 0 pulse(0 {vdd} 0.125n 0.1n 0.1n 2.225n 5n)
-vl ls 0 pulse(0 {vdd} 0.75n 0.1n 0.1n 1.6n 5n)
-vlb lbs 0 pulse({vdd} 0 0.75n 0.1n 0.1n 1.6n 5n)
-rrp rs rp 50
-rrbp rbs rbp 50
-rlp ls lp 50
-rlbp lbs lbp 50
-rrn rs rn 50
-rrbn rbs rbn 50
-rln ls ln 50
-rlbn lbs lbn 50
+* CLOCK FROM 50 OHM
+* one cycle from the reset phase, rising 50 % point at 0.1 ns
+vclk clks 0 pulse(0 {vdd} 0.05n 0.1n 0.1n 2.4n 5n)
+rclk clks clk 50
+xclk vdda 0 clk phib phit r rb l lb nelta_clkgen
 
-* TAP STAND-IN (until nelta_ladder)
-vt15 t15s 0 0.775
-vt16 t16s 0 0.8
-vt7 t7s 0 0.575
-vt8 t8s 0 0.6
-vt23 t23s 0 0.975
-vt24 t24s 0 1.0
-rt15 t15s t15 800
-rt16 t16s t16 800
-rt7 t7s t7 800
-rt8 t8s t8 800
-rt23 t23s t23 800
-rt24 t24s t24 800
+* PHASE LOADS
+* T/H on PHI_B and PHI_T, then 100 fF of wire and the slices not placed here:
+* 14 PMOS and 15 NMOS slices, at 2 fF a reset gate and 15 fF a latch tail.
+cphib phib 0 100f
+cphit phit 0 100f
+cr r 0 128f
+crb rb 0 130f
+cl l 0 325f
+clb lb 0 310f
 
-* HELD INPUT STAND-IN (until nelta_th)
+* REFERENCES THROUGH 1 OHM
+vrefp refps 0 1.2
+vrefn refns 0 0.4
+rrefp refps refp 1
+rrefn refns refn 1
+xladder refp refn 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
++ t23 t24 t25 t26 t27 t28 t29 t30 t31 nelta_ladder
+ct7 t7 0 5f
+ct8 t8 0 5f
+ct15 t15 0 5f
+ct16 t16 0 5f
+ct23 t23 0 5f
+ct24 t24 0 5f
+
+* HELD INPUT FROM 50 OHM
 vhp hps 0 0.775
 vhn hns 0 0.8
 rhp hps hp 50
@@ -63,14 +62,25 @@ vn0 n0 0 0
 
 * DEVICES OF THE SAMPLE
 xref vdda 0 vbn vbp t7 t8 t23 t24 trpp trmp trpn trmn nelta_trimref
-xp vdda 0 hp t15 trpp trmp vbn vbp rp rbp lp lbp p3 p2 p1 p0 qp nelta_slice_p
-xn vdda 0 hn t16 trpn trmn vbn vbp rn rbn ln lbn n3 n2 n1 n0 qn nelta_slice_n
+xp vdda 0 hp t15 trpp trmp vbn vbp r rb l lb p3 p2 p1 p0 qp nelta_slice_p
+xn vdda 0 hn t16 trpn trmn vbn vbp r rb l lb n3 n2 n1 n0 qn nelta_slice_n
 cqp qp 0 5f
 cqn qn 0 5f
 
+* OPERATING POINT
+* Newton does not find the reset state from zero, and the gmin stepping that
+* follows costs half a decision. Left to itself it also settles the SR latches
+* half way, which moves the next decision by about 0.3 mV, so each Q is held low for
+* the operating point (.ic, since a nodeset let a mismatch sample start Q high and end
+* the transient at once). KLU runs this deck about a tenth faster than the
+* default solver.
+.nodeset v(vbn)=0.7 v(vbp)={vdd-1.07} v(r)={vdd} v(rb)=0 v(l)=0 v(lb)={vdd}
+.nodeset v(trpp)=0.37 v(trmp)=0.29 v(trpn)={vdd-0.14} v(trmn)={vdd-0.23}
+.ic v(qp)=0 v(xp.qb)={vdd} v(qn)=0 v(xn.qb)={vdd}
+.options klu
+
 .control
 set num_threads=1
-save qp qn vdda
 
 * Every decision is one transient over one clock cycle, read from Q at its end.
 * Both slices decide in the same transient. Vectors live in the const plot, and
@@ -86,7 +96,10 @@ setplot const
 * TASKS
 * Tasks 0 to 2 run at 27 C and 1.8 V with codes +7, -7 and the production code,
 * tasks 3 to 6 at the corner with the production code, 0, +7 and -7. Each threshold
-* is bisected to 0.1 mV or finer, in a window centred on what the earlier tasks found.
+* is bisected to 0.1 mV or finer. Only the first search covers the whole offset
+* spread, and later windows are centred on what the earlier tasks predict.
+* Thresholds are taken from the nominal tap voltages, so the ladder's own error
+* counts as offset, as on the tester.
 let tapp = 0.775
 let tapn = 0.8
 let thrp = vector(7)
@@ -107,6 +120,26 @@ let level = 1.8
 
 let task = 0
 while task < 7
+
+  * BACK TO THE CORNER
+  if task = 3
+    alterparam vdd = $corner_vdd
+    reset
+    let level = $corner_vdd
+  end
+
+  * END OF A DECISION
+  * A transient stops once both slices have decided, to save the idle end of the
+  * cycle. Q starts low, so a high decision shows on Q and a low one only on the
+  * latch outputs, through the inverters that drive the SR latch. A decision that
+  * has not settled by 2.5 ns reads as low. A reset clears the stops, so they are
+  * set again for every task.
+  delete all
+  save qp qn vdda xp.a1 xp.a2 xn.a1 xn.a2
+  stop when v(qp) > 1.2 when v(qn) > 1.2
+  stop when v(qp) > 1.2 when v(xn.a2) > 1.4 when v(xn.a1) < 0.3
+  stop when v(xp.a2) < 0.3 when v(xp.a1) > 1.4 when v(qn) > 1.2
+  stop when v(xp.a2) < 0.3 when v(xp.a1) > 1.4 when v(xn.a2) > 1.4 when v(xn.a1) < 0.3
 
   * PRODUCTION SEARCH
   * Binary search on the decision at the tap for the lowest code that leaves Q low,
@@ -141,7 +174,11 @@ while task < 7
     alter vn0 dc = level * (abs(cn) - 2 * floor(abs(cn) / 2))
     alter vhp dc = hp
     alter vhn dc = hn
-    tran 10p 1.7n 0 10p
+    tran 10p 2.5n 0 10p
+    if length(v(qp)) < 3
+      echo Error: a production-search transient failed
+      quit 1
+    end
     let qend = v(qp)[length(v(qp)) - 1]
     set qps = "$&qend"
     let qend = v(qn)[length(v(qn)) - 1]
@@ -186,92 +223,138 @@ while task < 7
     end
   end
 
-  * BACK TO THE CORNER
-  if task = 3
-    alterparam vdd = $corner_vdd
-    reset
-    let level = $corner_vdd
-  end
-
-  * THRESHOLD SEARCH
+  * SEARCH WINDOWS
+  * Half-widths of 25.6, 12.8, 6.4, 3.2 and 1.6 mV take 9, 8, 7, 6 and 5 steps to 0.1 mV.
+  * The trim step varies by up to a fifth with mismatch, so the -7 window is centred
+  * half way between its nominal place and the +7 threshold less the nominal span.
+  * At the corner the +7 threshold is expected to drift as the production code's
+  * did, and the -7 one to keep its 27 C asymmetry about code 0.
   let cp = codes[task]
   let cn = codes[task]
-  if task = 2
-    let cp = cpf
-    let cn = cnf
+  if task = 0
+    let centerp = tapp + 0.033
+    let centern = tapn + 0.033
+    let width = 0.0256
+    let steps = 9
   end
-  if task = 3
-    let cp = cpf
-    let cn = cnf
-  end
-  let centerp = tapp
-  let centern = tapn
-  let width = 0.0256
-  let steps = 9
-  if task < 2
-    let centerp = tapp + 0.033 - 0.066 * task
-    let centern = tapn + 0.033 - 0.066 * task
-    let width = 0.0512
-    let steps = 10
-  end
-  if task = 2
+  if task = 1
+    let centerp = (thrp[0] + tapp) / 2 - 0.049
+    let centern = (thrn[0] + tapn) / 2 - 0.049
     let width = 0.0128
     let steps = 8
   end
+  if task = 2
+    let cp = cpf
+    let cn = cnf
+    let centerp = thrp[1] + (cpf + 7) * (thrp[0] - thrp[1]) / 14
+    let centern = thrn[1] + (cnf + 7) * (thrn[0] - thrn[1]) / 14
+    let width = 0.0016
+    let steps = 5
+  end
   if task = 3
+    let cp = cpf
+    let cn = cnf
     let centerp = thrp[2]
     let centern = thrn[2]
-    let width = 0.0128
-    let steps = 8
+    let width = 0.0032
+    let steps = 6
   end
   if task = 4
-    let centerp = (thrp[0] + thrp[1]) / 2
-    let centern = (thrn[0] + thrn[1]) / 2
+    let centerp = thrp[3] - cpf * (thrp[0] - thrp[1]) / 14
+    let centern = thrn[3] - cnf * (thrn[0] - thrn[1]) / 14
+    let width = 0.0016
+    let steps = 5
   end
-  if task > 4
-    let centerp = thrp[task - 5]
-    let centern = thrn[task - 5]
-    let width = 0.0128
-    let steps = 8
+  if task = 5
+    let centerp = thrp[0] + thrp[3] - thrp[2]
+    let centern = thrn[0] + thrn[3] - thrn[2]
+    let width = 0.0064
+    let steps = 7
+  end
+  if task = 6
+    let centerp = thrp[0] + thrp[1] - thrp[5] + 2 * (thrp[3] - thrp[2])
+    let centern = thrn[0] + thrn[1] - thrn[5] + 2 * (thrn[3] - thrn[2])
+    let width = 0.0016
+    let steps = 5
   end
   let lowp = centerp - width
   let highp = centerp + width
   let lown = centern - width
   let highn = centern + width
-  let n = 0
-  while n < steps
-    let hp = (lowp + highp) / 2
-    let hn = (lown + highn) / 2
-    alter vp3 dc = level * (cp gt 0)
-    alter vp2 dc = level * floor(abs(cp) / 4)
-    alter vp1 dc = level * (floor(abs(cp) / 2) - 2 * floor(abs(cp) / 4))
-    alter vp0 dc = level * (abs(cp) - 2 * floor(abs(cp) / 2))
-    alter vn3 dc = level * (cn gt 0)
-    alter vn2 dc = level * floor(abs(cn) / 4)
-    alter vn1 dc = level * (floor(abs(cn) / 2) - 2 * floor(abs(cn) / 4))
-    alter vn0 dc = level * (abs(cn) - 2 * floor(abs(cn) / 2))
-    alter vhp dc = hp
-    alter vhn dc = hn
-    tran 10p 1.7n 0 10p
-    let qend = v(qp)[length(v(qp)) - 1]
-    set qps = "$&qend"
-    let qend = v(qn)[length(v(qn)) - 1]
-    set qns = "$&qend"
-    destroy all
-    setplot const
-    let dp = $qps gt level / 2
-    let dn = $qns gt level / 2
-    if dp
-      let highp = hp
-    else
-      let lowp = hp
+
+  * THRESHOLD SEARCH
+  * A slice whose threshold ends on an edge of its window is searched again in a
+  * window twice as wide around that edge. The other slice keeps its interval.
+  let again = 1
+  let widenings = 0
+  while again
+    let edgelowp = lowp
+    let edgehighp = highp
+    let edgelown = lown
+    let edgehighn = highn
+    let n = 0
+    while n < steps
+      let hp = (lowp + highp) / 2
+      let hn = (lown + highn) / 2
+      alter vp3 dc = level * (cp gt 0)
+      alter vp2 dc = level * floor(abs(cp) / 4)
+      alter vp1 dc = level * (floor(abs(cp) / 2) - 2 * floor(abs(cp) / 4))
+      alter vp0 dc = level * (abs(cp) - 2 * floor(abs(cp) / 2))
+      alter vn3 dc = level * (cn gt 0)
+      alter vn2 dc = level * floor(abs(cn) / 4)
+      alter vn1 dc = level * (floor(abs(cn) / 2) - 2 * floor(abs(cn) / 4))
+      alter vn0 dc = level * (abs(cn) - 2 * floor(abs(cn) / 2))
+      alter vhp dc = hp
+      alter vhn dc = hn
+      tran 10p 2.5n 0 10p
+      * A decision whose transient failed is no decision: end the run so that it reads as failed.
+      if length(v(qp)) < 3
+        echo Error: a search transient failed in task $&task
+        quit 1
+      end
+      let qend = v(qp)[length(v(qp)) - 1]
+      set qps = "$&qend"
+      let qend = v(qn)[length(v(qn)) - 1]
+      set qns = "$&qend"
+      destroy all
+      setplot const
+      let dp = $qps gt level / 2
+      let dn = $qns gt level / 2
+      if dp
+        let highp = hp
+      else
+        let lowp = hp
+      end
+      if dn
+        let highn = hn
+      else
+        let lown = hn
+      end
+      let n = n + 1
     end
-    if dn
-      let highn = hn
-    else
-      let lown = hn
+    let again = 0
+    let widenings = widenings + 1
+    let width = 2 * width
+    let steps = steps + 1
+    if (lowp eq edgelowp) or (highp eq edgehighp)
+      let again = 1
+      let centerp = edgelowp * (lowp eq edgelowp) + edgehighp * (highp eq edgehighp)
+      let lowp = centerp - width
+      let highp = centerp + width
     end
-    let n = n + 1
+    if (lown eq edgelown) or (highn eq edgehighn)
+      let again = 1
+      let centern = edgelown * (lown eq edgelown) + edgehighn * (highn eq edgehighn)
+      let lown = centern - width
+      let highn = centern + width
+    end
+    if widenings > 5
+      echo Error: task $&task found no threshold within a window of 2 x $&width V
+      quit 1
+    end
+    if again
+      echo task $&task searched again, window 2 x $&width V
+    end
   end
   let thrp[task] = (lowp + highp) / 2
   let thrn[task] = (lown + highn) / 2

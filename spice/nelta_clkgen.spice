@@ -38,21 +38,18 @@ Xp_ra1 pra CLK VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8
 Xp_ra2 ra lbb pra VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xn_r1 r1 ra VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout of three toward 160 fF
 Xp_r1 r1 ra VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xn_r2 PHI_R r1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ drives 31 reset switch gates
+Xn_r2 PHI_R r1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ drives the 15 PMOS-slice reset switches
 Xp_r2 PHI_R r1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=14 L=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * PHI_RB: NMOS-SLICE RESET
-* Released by CLK, set again only once PHI_L has returned low.
-Xn_rb1 rb CLK VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR, light load on CLK
-Xn_rb2 rb PHI_L VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xp_rb1 prb CLK VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up
-Xp_rb2 rb PHI_L prb VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xn_rb3 rb1 rb VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ extra pair matches the PHI_R delay
-Xp_rb3 rb1 rb VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xn_rb4 rb2 rb1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xp_rb4 rb2 rb1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xn_rb5 PHI_RB rb2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ drives 31 reset switch gates
-Xp_rb5 PHI_RB rb2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=14 L=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* Released by CLK, set again only once PHI_L has returned low. One inverter after the NOR
+* releases the NMOS preamps while the top switch still conducts, so their kick lands on VIN.
+Xn_rb1 rb CLK VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR, drives the output stage
+Xn_rb2 rb PHI_L VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xp_rb1 prb CLK VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up
+Xp_rb2 rb PHI_L prb VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xn_rb5 PHI_RB rb VSSA VSSA sky130_fd_pr__nfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ drives the 16 NMOS-slice reset switches
+Xp_rb5 PHI_RB rb VDDA VDDA sky130_fd_pr__pfet_01v8 W=14 L=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * LATCH DELAY
 * The rising edge charges a MOS gate capacitor through res_high_po, the same

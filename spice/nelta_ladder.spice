@@ -1,11 +1,18 @@
 .subckt nelta_ladder VREFP VREFN VSSA T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 
+* END SEGMENTS
+* The string spans 0.977 of VREFP minus VREFN, and its ends sit 5 mV above VREFN and
+* 13 mV below VREFP, so each tap equals the held value of an input at its ideal
+* threshold. This takes up the track-and-hold's gain (about -2.3 %) and offset.
+Xrbottom VREFN bottom VSSA sky130_fd_pr__res_high_po w=40 l=1.41 $ about 22 ohm, 0.22 segment
+Xrtop top VREFP VSSA sky130_fd_pr__res_high_po w=20 l=1.97 $ about 53 ohm, 0.53 segment
+
 * 32 EQUAL SEGMENTS
 * Segments are 10 um wide for matching. Each is 34 ohm of head and 66 ohm
 * of body (w=10 l=1.78), and the Pelgrom terms of both give about 0.6 %
 * per segment, so the mid-scale tap moves by about 0.4 mV sigma (0.016 LSB,
 * 3 sigma under 0.05 LSB).
-Xr1 VREFN T1 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
+Xr1 bottom T1 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
 Xr2 T1 T2 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
 Xr3 T2 T3 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
 Xr4 T3 T4 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
@@ -36,6 +43,6 @@ Xr28 T27 T28 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
 Xr29 T28 T29 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
 Xr30 T29 T30 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
 Xr31 T30 T31 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr32 T31 VREFP VSSA sky130_fd_pr__res_high_po w=10 l=1.78
+Xr32 T31 top VSSA sky130_fd_pr__res_high_po w=10 l=1.78
 
 .ends nelta_ladder

@@ -10,15 +10,15 @@ XT5 CS VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 p
 XT6 CS VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PREAMP PAIR
-XI1 OUTH H CS VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=0.2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ wide for low Vgs, tail headroom at tap 16 and ss_cold
-XI2 OUTT TAP CS VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=0.2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as XI1
+XI1 OUTH H CS VSSA sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small, so the held node's load stays well below Cs and the common source follows H closely
+XI2 OUTT TAP CS VSSA sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XI1
 
 * NEUTRALIZATION
 * Each dummy is half the pair's width with source and drain on the opposite output.
 * It stays off and puts the pair's gate-drain overlap across, so the release of the
 * reset leaves no net charge on H. An open source floats and lets the dummy conduct.
-XD1 OUTT H OUTT VSSA sky130_fd_pr__nfet_01v8_lvt W=10 L=0.2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XD2 OUTH TAP OUTH VSSA sky130_fd_pr__nfet_01v8_lvt W=10 L=0.2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XD1 OUTT H OUTT VSSA sky130_fd_pr__nfet_01v8_lvt W=3 L=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XD2 OUTH TAP OUTH VSSA sky130_fd_pr__nfet_01v8_lvt W=3 L=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * PREAMP LOADS
 XR1 VDDA OUTH VSSA sky130_fd_pr__res_high_po W=0.69 L=12.5 $ 6.6 kohm, outputs 0.2 V below VDDA, gain about 3.3
@@ -63,7 +63,7 @@ XK4A G4A VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XK4B G4B VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * TRIM SIGN
-* The trim references sit near 1.47 V, so a single PMOS pass device serves where a
+* The trim references sit within 0.3 V of VDDA, so a single PMOS pass device serves where a
 * transmission gate would double the device count.
 * Sign high puts the higher reference (TRP) on the X2 side, which raises the threshold.
 XN3 S3B TRIM3 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -11,15 +11,15 @@ XT6 CS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 p
 
 * PREAMP PAIR
 * n-well on the common source, so no body effect
-XI1 OUTH H CS CS sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ lvt pfet matches poorly, area for offset and width for tail headroom
-XI2 OUTT TAP CS CS sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ as XI1
+XI1 OUTH H CS CS sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small, so the held node's load stays well below Cs and the common source follows H closely
+XI2 OUTT TAP CS CS sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XI1
 
 * NEUTRALIZATION
 * Each dummy is half the pair's width with source and drain on the opposite output.
 * It stays off and puts the pair's gate-drain overlap across, so the release of the
 * reset leaves no net charge on H. An open source floats and lets the dummy conduct.
-XD1 OUTT H OUTT CS sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.6 ps=30.6
-XD2 OUTH TAP OUTH CS sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.6 ps=30.6
+XD1 OUTT H OUTT CS sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XD2 OUTH TAP OUTH CS sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * PREAMP LOADS
 XR1 OUTH VSSA VSSA sky130_fd_pr__res_high_po W=0.69 L=23 $ 11.5 kohm, outputs near 0.35 V, gain about 3

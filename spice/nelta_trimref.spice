@@ -8,8 +8,8 @@ XPT3 CSP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58
 XPT4 CSP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPT5 CSP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPT6 CSP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPI1 TRP_P TA_P CSP CSP sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XPI2 TRM_P TB_P CSP CSP sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XPI1 TRP_P TA_P CSP CSP sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPI2 TRM_P TB_P CSP CSP sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPR1 TRP_P VSSA VSSA sky130_fd_pr__res_high_po W=0.69 L=23
 XPR2 TRM_P VSSA VSSA sky130_fd_pr__res_high_po W=0.69 L=23
 
@@ -21,8 +21,8 @@ XNT3 CSN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58
 XNT4 CSN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNT5 CSN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNT6 CSN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNI1 TRP_N TA_N CSN VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=0.2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XNI2 TRM_N TB_N CSN VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=0.2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XNI1 TRP_N TA_N CSN VSSA sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNI2 TRM_N TB_N CSN VSSA sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNR1 VDDA TRP_N VSSA sky130_fd_pr__res_high_po W=0.69 L=12.5
 XNR2 VDDA TRM_N VSSA sky130_fd_pr__res_high_po W=0.69 L=12.5
 

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed twice by reviewers who had no part in it and were given only the
+requirements and the plan. The tables below keep every failing case that they could show,
+the fix that went into the design, and the bench, row or test that covers it. A case marked
+*not yet covered* has no run that shows it today and stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A trim search on the decision at the tap stops on one side of the threshold, so the
+       residual has a mean of half a step (2.4 mV) and offset after trim reads 6.56 mV at 3 sigma
+       with no drift at all.
+     - serious
+     - The production search ends by keeping, of the two codes that bracket the tap, the one
+       whose threshold lies nearer.
+     - trim bench, rows offset_after_p and offset_after_n with 40 samples at every corner; the
+       residual at 27 C and 1.8 V is printed for every sample (rows trim_residual_p and
+       trim_residual_n give its mean).
+   * - A constant-gm trim current follows 1/(mu R^2) while the latch gm follows its clocked
+       tail, so the range falls to about 27 mV at ss_cold and drift alone exceeds 6 mV.
+     - serious
+     - Each trim unit is a pair of fingers matched to the latch input devices, driven from a
+       ladder-derived difference, so the step is a device ratio times a reference fraction.
+     - trim bench prints the step at the corner over its value at 27 C and 1.8 V
+       (step_ratio_p, step_ratio_n); rows trim_range, offset_after_p, offset_after_n.
+   * - The latch clock from an inverter chain arrives at about 1.15 ns at ss_cold and the
+       SR output near 2.65 ns, after the encoder's assumed input time.
+     - serious
+     - The latch-clock delay is an RC from the preamp's own resistor and capacitor type; the
+       encoder's inputs are constrained 2.7 ns late; Gray to binary is a balanced XOR tree.
+     - clkgen bench phase table at four corners; row cmp_delay. The encoder's timing rows wait
+       for the flow (pending).
+   * - At track resume the bootstrapped gate rises to about 3.09 V while H still holds
+       0.4 V, beyond a thin-oxide device's rating.
+     - serious
+     - Every thin-oxide device is kept within 1.98 V between any two terminals. The bootstrap
+       input device is weak, so the gate rises no faster than H.
+     - th bench prints the largest terminal voltage of each T/H device at every corner.
+   * - The code-match rule cannot see a one-cycle latency slip on the ramp, and on the sine a
+       fitted delay of 5.32 ns hides a late output and 5.16 ns an inverted one.
+     - serious
+     - Latency is fixed at one cycle and never fitted. The aperture delay is fitted within
+       0 ns to 0.5 ns and printed.
+     - tests of the code-match measurement: a record delayed by one cycle and an inverted
+       record are both reported as errors; rows ramp_code_errors and sine_code_errors.
+   * - No transistor run drives a non-zero trim code through the core, so a core that wires
+       slice k to the wrong TRIM bits passes every row.
+     - serious
+     - A typical-corner run of the core with a fixed pattern of codes.
+     - *not yet covered*: the trim-wiring run is not built (pending).
+   * - The planted faults rerun their rows at every corner, which took CI to 34 to 70 minutes.
+     - serious
+     - Search benches hold a whole sample in one deck; the budget includes the faults.
+     - CI prints its wall time and each bench's run time.
+   * - Body effect moves the switch threshold by 0.15 V to 0.17 V over the range at ss_cold,
+       and a 0.8 GHz bandwidth attenuates 96.875 MHz by 0.73 %.
+     - minor
+     - The switch sits in a deep n-well pocket whose body follows the input in track; track
+       bandwidth at least 1.5 GHz.
+     - th bench (bw_ghz, ron_max_ohm), rows th_sfdr and sine_code_errors.
+   * - 62 cycles in 128 samples repeat every 64 samples, so a zero-phase sine misses codes;
+       the 1984-cycle model record gives 31.60 dB to 32.53 dB depending on phase.
+     - minor
+     - The 128-sample sine's phase is chosen so that the record holds every code; model
+       records use odd cycle counts.
+     - row sine_missing_codes; test that an ideal quantizer gives 31.9 dB within 0.3 dB on the
+       1985-cycle record.
+   * - A pfet_01v8 pair leaves its tail no headroom at tap 15 at ss_cold.
+     - minor
+     - pfet_01v8_lvt pair with its n-well tied to the common source.
+     - comparator bench prints the tail's Vds at taps 15 and 16 at every corner.
+   * - 250 uA through the references' source resistance moves the end taps by 0.23 mV per
+       ohm.
+     - minor
+     - Benches drive VREFP and VREFN through 1 ohm each.
+     - ladder bench (tap_error_mv), ramp and sine benches.
+
+Second review
+-------------
+
+Each case was run on the shortest simulation that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Gray-to-binary logic ahead of the register rank turns one late slice into a 15 LSB
+       error: with the binary code registered, a slice that resolves inside the setup window
+       can leave 11111 where 15 or 16 is correct.
+     - serious
+     - The five Gray bits are registered and the XOR tree follows the register, with the
+       same latency. A late slice now moves one registered bit, so the code reads as one of the
+       two neighbours.
+     - encoder_late_slice bench (row encoder_late_slice): the register rank is forced to every
+       mix of the old and new sample for each step up and down. The same bench with the binary
+       code registered reports 620 misses.
+   * - The ladder divider cannot bias the NMOS slices' trim fingers like the latch inputs
+       (1.38 V to 1.56 V against at most 1.2 V), so the step moves by some 30 % with supply.
+     - serious
+     - The fingers are driven from replica preamps (nelta_trimref) whose inputs sit on two
+       adjacent taps, so their common mode and gain follow the real preamps.
+     - trim bench, step_ratio_p and step_ratio_n at every corner; rows trim_range and
+       offset_after_n.
+   * - Releasing 31 preamps after sampling kicks the floating held node by most of an LSB.
+     - serious
+     - Each preamp is neutralized by half-size devices from each input to the opposite output,
+       and the input pairs are small (W=6) so the 31 front ends load H far less than Cs.
+     - comparator bench (kick_p_uv, kick_n_uv, rows cmp_kick_p and cmp_kick_n, printed); rows
+       ramp_code_errors and sine_code_errors on the whole converter. In the converter the larger
+       error came from the preamp common sources settling after sampling, which the input pairs
+       were made smaller for (design notes).
+   * - Returning the bottom plate to ground leaves the top switch's charge on H, 10 mV to
+       17 mV on 1 pF.
+     - serious
+     - No passive dummy on H cancels a charge that moves with minus VIN (two dummy switches and a
+       capacitor from PHI_B were tried and cost 8 dB to 12 dB of SFDR). A small capacitor driven
+       after sampling sets the held offset, and the ladder's two end segments take up the held
+       gain and offset, so each tap equals the held value of an input at its ideal threshold.
+     - th bench, err_low_mv and err_high_mv with the preamp front ends as load (rows
+       th_error_low and th_error_high, printed); rows ramp_code_errors and sine_code_errors on
+       the whole converter.
+   * - The same trim sign bit moves PMOS and NMOS thresholds in opposite directions.
+     - minor
+     - TRIM bit 3 set raises the threshold in every slice; the sign is wired oppositely in
+       the two slice types.
+     - trim bench, which applies codes +7 and -7 to both slice types and reports the smallest
+       span in either direction, so a reversed sign reads as a negative span (row trim_range).

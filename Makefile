@@ -39,6 +39,7 @@ $(addprefix bench-,$(BENCHES)): bench-%: setup rtl
 
 convert: setup rtl
 	signoff sim $(CONFIG) sine --corner tt
+	cat build/signoff/nelta.sim.sine/spec/sine/tt/codes.txt
 
 # SIGN-OFF
 signoff: setup rtl

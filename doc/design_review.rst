@@ -113,8 +113,9 @@ Each case was run on the shortest simulation that could show it.
      - serious
      - The fingers are driven from replica preamps (nelta_trimref) whose inputs sit on two
        adjacent taps, so their common mode and gain follow the real preamps.
-     - trim bench, step_ratio_p and step_ratio_n at every corner; rows trim_range and
-       offset_after_n.
+     - trim bench, step_ratio_p and step_ratio_n at every corner (rows trim_step_ratio_p and
+       trim_step_ratio_n); rows trim_range and offset_after_n. The step still moves by 7 % at
+       ss_cold and ff_hot, so the case stays open in ``signoff/pending``.
    * - Releasing 31 preamps after sampling kicks the floating held node by most of an LSB.
      - serious
      - Each preamp is neutralized by half-size devices from each input to the opposite output,
@@ -132,7 +133,8 @@ Each case was run on the shortest simulation that could show it.
        gain and offset, so each tap equals the held value of an input at its ideal threshold.
      - th bench, err_low_mv and err_high_mv with the preamp front ends as load (rows
        th_error_low and th_error_high, printed); rows ramp_code_errors and sine_code_errors on
-       the whole converter.
+       the whole converter. The sine meets its row at tt and the ramp does not yet (4 samples),
+       so the case stays open in ``signoff/pending``.
    * - The same trim sign bit moves PMOS and NMOS thresholds in opposite directions.
      - minor
      - TRIM bit 3 set raises the threshold in every slice; the sign is wired oppositely in

@@ -14,7 +14,29 @@ NELTA is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 with per-comparator of
 
 The sampler is a bootstrapped NMOS switch with bottom-plate sampling onto 0.8 pF. Each of the 31 slices has a resistor-loaded preamplifier, a StrongARM latch with a signed 4-bit trim on its internal nodes and an SR latch. Slices 1 to 15 have PMOS input pairs and slices 16 to 31 NMOS ones. The encoder corrects single bubbles by three-input majority, registers the Gray code and converts it to binary after the register.
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure is from transistor schematics with estimated wire loads, in the CI sign-off run of commit 8b2ca1e (`signoff run signoff/nelta.toml`, corners tt, ss_cold, ss_hot and ff_hot). No layout is drawn yet, so nothing here is extracted.
+
+| Row | Limit | Figure | Corner | Bench |
+|---|---|---|---|---|
+| Track-and-hold SFDR, 0.8 Vpp at 96.875 MHz | at least 40 dB | 44.7 dB (54.9 dB at best) | ff_hot | th |
+| Comparator clock-to-output delay, 12.5 mV overdrive | at most 1.5 ns | 0.58 ns | ss_cold | comparator |
+| Trim span in each direction | at least 30 mV | 37.5 mV | ss_hot | trim, nominal devices |
+| Offset after trim, PMOS slice, 3 sigma of 40 samples | within 6 mV | not met, see `signoff/pending` | ss_cold, ff_hot | trim |
+| Offset after trim, NMOS slice, 3 sigma of 40 samples | within 6 mV | not measured at ss_cold (two samples fail), 5.2 mV elsewhere | all | trim |
+| Bias current 2 us after a 1 us supply ramp | 0.98 to 1.02 | 1.00 | all | startup |
+| Codes absent from the 128-sample ramp | 0 | 0 | tt | ramp |
+| Ramp samples off the ideal quantizer | 0 | 4 (not met) | tt | ramp |
+| Sine samples off the ideal quantizer | 0 | 0 | tt | sine |
+| Codes absent from the 128-sample sine | 0 | 4 (not met) | tt | sine |
+| Largest code error, 128-sample sine | at most 1 LSB | 1 LSB | all | sine |
+| Analog power, ladder included | at most 16 mW | 6.30 mW | tt | sine |
+| Encoder late-slice check (own row) | 0 misses | 0 | logic | encoder_late |
+
+The transistor SNDR of the 128-sample sine is 30.96 dB at tt, 31.02 dB at ss_cold, 30.69 dB at ss_hot and 29.50 dB at ff_hot (sine bench, same run). The regeneration time constant, a stretch row, is 93 ps at ss_cold against 50 ps. The model rows, the encoder's bench, reset test and flow rows, and the encoder power are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
+
+CI on this machine took 2702 s of wall time in that run. The longest single runs were the sine at ss_cold (1702 s), the ramp at tt (1538 s) and the th bench (633 s at most), and the 164 trim runs took 5232 core-seconds in all (up to 59 s each with eight runs sharing the cores). The ramp and sine runs are above the 15 core-minutes planned for each, and a trim sample above the planned 20 core-seconds.
 
 ## Ports
 
@@ -50,7 +72,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with NumP
 
 On a fresh machine of this kind, two commands do all the set-up that they need:
 
-- `make convert` converts the 128-sample 96.875 MHz sine on transistors at the typical corner and prints the codes, the code errors against an ideal quantizer and the SNDR.
+- `make convert` converts the 128-sample 96.875 MHz sine on transistors at the typical corner (about 28 minutes) and prints the figures, the SNDR among them, and then the codes.
 - `make test` runs the tests of the measurement code and the netlist generator (this is the command that CI runs).
 
 `make bench-NAME CORNER=ss_cold` runs one bench at one corner (NAME is one of th, comparator, clkgen, trim, startup, ladder, ramp, sine), and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests and then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and each bench's run time.

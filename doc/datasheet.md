@@ -15,13 +15,26 @@ The ladder's string spans 0.977 of VREFP minus VREFN between two short end segme
 | Code | sign and magnitude, TRIM[4k-1:4k-4] for slice k |
 | Sign | bit 3 set raises the threshold, in both slice types |
 | Magnitude | bits 2:0, binary, 0 to 7 steps |
-| Step | TRIM_STEP |
-| Range, smallest of four spans, nominal devices | TRIM_RANGE |
-| Offset before trim, 3 sigma of 40 samples | OFFSET_BEFORE |
-| Offset after trim, 3 sigma of 40 samples | OFFSET_AFTER |
+| Step, input-referred | about 5.9 mV at tt (41.2 mV over seven steps), nominal devices |
+| Range, smallest of four spans, nominal devices | 41.2 mV at tt, 37.5 mV at ss_hot (the least), 42.3 mV at ss_cold |
+| Offset before trim, mean and sigma of 40 samples at tt | PMOS -4.3 mV and 11.4 mV, NMOS -2.8 mV and 9.2 mV |
+| Offset after trim, mean plus and minus 3 sigma, 40 samples | tt: PMOS -5.6/+5.6 mV, NMOS -4.3/+4.7 mV; ss_hot: PMOS -5.6/+5.4 mV, NMOS -4.5/+4.8 mV; ff_hot: PMOS -6.6/+8.5 mV, NMOS -4.5/+5.2 mV; ss_cold: 38 of 40 samples ran, PMOS -6.1/+6.3 mV, NMOS -4.6/+4.8 mV |
 
-Codes are found at 27 C and 1.8 V by a binary search on each slice's decision at its ideal tap, which ends by keeping the nearer of the two codes that bracket the tap. They stay fixed at every corner.
+The trim figures come from the trim bench in the CI run of commit 8b2ca1e; the statistics were computed from its 40 sample logs at each corner. Codes are found at 27 C and 1.8 V by a binary search on each slice's decision at its ideal tap, which ends by keeping the nearer of the two codes that bracket the tap. They stay fixed at every corner.
 
 ## Figures
 
-FIGURES_TABLE
+| Figure | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|
+| T/H SFDR, 0.8 Vpp at 96.875 MHz, dB | 49.9 | 54.9 | 50.7 | 44.7 | th |
+| Held value minus input at 0.4 V / 1.2 V, mV | +10.0 / -8.5 | +12.1 / -3.4 | +14.6 / -2.2 | +0.3 / -19.2 | th |
+| Track bandwidth with 50 ohm, GHz | 2.06 | 2.01 | 1.88 | 2.16 | th |
+| Comparator delay, 12.5 mV overdrive, worst of four cases, ns | 0.42 | 0.58 | 0.56 | 0.32 | comparator |
+| Regeneration time constant, ps | 49.8 | 93.1 | 64.2 | 26.7 | comparator |
+| Comparator noise, input-referred, uV rms (estimate from .noise) | 573 | 490 | 629 | 667 | comparator |
+| Converter SNDR, 128-sample sine at 96.875 MHz, dB | 30.96 | 31.02 | 30.69 | 29.50 | sine |
+| Largest code error, 128-sample sine, LSB | 1 | 1 | 1 | 1 | sine |
+| Fitted aperture delay, ps | 46 | 60 | 54 | 45 | sine |
+| Analog power with the ladder, mW | 6.30 | 4.55 | 5.63 | 8.66 | sine |
+
+All figures are from the CI run of commit 8b2ca1e, on schematics. The ladder's taps sit at the held value of their ideal input thresholds, which the ladder bench prints as a shift from the plain taps of +5.0 mV at T1 to -12.6 mV at T31 (`signoff sim` of the ladder bench at tt, same netlists).

@@ -39,3 +39,6 @@ Each entry is a design failure met while building the converter, with its cause 
 - **Held gain and offset in the core.** With the final slices the held value was 13.5 mV low at 0.8 V and about 2.3 % short in gain (slow ramp and sine probes of the core at tt). The T/H offset capacitor was raised from 2.6 um to 3.2 um a side, which lifted H by about 11.5 mV, and the ladder gained a 22 ohm segment at VREFN and a 53 ohm segment at VREFP. The string then spans 0.977 of the reference and each tap sits at the held value of an input at its ideal threshold. The ladder bench prints the taps against the ideal input thresholds, so its tap_error_mv now reads the designed shift (+5.0 mV at T1 to -12.6 mV at T31 at tt).
 - **What was tried first and did not help.** Before the front ends were resized, a stronger T/H gate pull-down, a regular-threshold bottom-plate switch and an earlier release of the NMOS preamps were each run on the core at tt, and none moved the error by more than 0.5 mV. The stronger pull-down and the regular-threshold switch were taken out again. The earlier release of the NMOS preamps was kept, because their kick then lands on VIN while the top switch still conducts.
 - **Converter runs too slow.** The first 128-sample sine at tt was stopped by the 30-minute limit. ngspice used its SPARSE solver, and half of each slice's devices were static transmission gates on the trim references. The benches now select KLU, a single pass device replaces each transmission gate on the trim references (84 devices a slice down to 64), and the maximum step is 100 ps, which gives about 27 minutes at tt. This is still above the planned 15 core-minutes a run.
+- **Ramp and sine disagree at tt (not fixed yet).** In the CI run of commit 8b2ca1e the 96.875 MHz sine gives no code error at tt, but the slow ramp puts slices 7 to 10 9 mV to 15 mV high and slices 25 to 31 3 mV to 9 mV low, so 4 ramp samples fall outside the guard band. The end segments were sized from short sine probes, whose fitted aperture mixes the held gain with the sampling instant. The held error of the th bench with slow inputs (+10.0 mV at 0.4 V, -8.5 mV at 1.2 V, tt) is the figure to size them from, and the nominal slices' own offset at code 0 (-3.8 mV PMOS, -4.2 mV NMOS at tt) must be counted with it.
+- **Sine record misses 4 codes at tt (not fixed yet).** The phase of the 128-sample sine was chosen for a sampling instant 95 ps after the CLK crossing, fitted on ten samples of a probe, and the whole record fits 46 ps. The record then does not reach every code. `python3 -m nelta.stimulus --first 22.5e-9 --aperture 46e-12` gives the phase for the fitted instant.
+- **Two trim samples fail at ss_cold.** With W=6 input pairs, samples 13 and 20 at ss_cold end with a failed search transient (the operating point of one decision does not converge), so both offset rows have no value there. The bench now stops such a run at once, where it first kept widening its search window until the time-out. An .ic on the SR latch outputs replaced the nodeset, which had let one tt sample start with Q high and end its transient at once.

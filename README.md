@@ -36,7 +36,7 @@ Every figure is from transistor schematics with estimated wire loads, in the CI 
 
 The transistor SNDR of the 128-sample sine is 30.96 dB at tt, 31.02 dB at ss_cold, 30.69 dB at ss_hot and 29.50 dB at ff_hot (sine bench, same run). The regeneration time constant, a stretch row, is 93 ps at ss_cold against 50 ps. The model rows, the encoder's bench, reset test and flow rows, and the encoder power are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
 
-CI on this machine took 2702 s of wall time in that run. The longest single runs were the sine at ss_cold (1702 s), the ramp at tt (1538 s) and the th bench (633 s at most), and the 164 trim runs took 5232 core-seconds in all (up to 59 s each with eight runs sharing the cores). The ramp and sine runs are above the 15 core-minutes planned for each, and a trim sample above the planned 20 core-seconds.
+A second CI run, of commit 2358313 on a clean clone with an empty HOME, ended SIGNOFF OPEN (everything that failed is on the open list) with exit status 0 in 2586 s, with the same figures. CI on this machine took 2702 s of wall time in the first run. The longest single runs were the sine at ss_cold (1702 s), the ramp at tt (1538 s) and the th bench (633 s at most), and the 164 trim runs took 5232 core-seconds in all (up to 59 s each with eight runs sharing the cores). The ramp and sine runs are above the 15 core-minutes planned for each, and a trim sample above the planned 20 core-seconds.
 
 ## Ports
 

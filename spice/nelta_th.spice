@@ -36,7 +36,7 @@ XMinvbn phi_b_bar PHI_B VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=
 * HELD ERROR TRIM
 * Ctrim lifts H by a fixed step after the top switch has opened. trim_drive rises with PHI_B at 0.35 ns and falls when track resumes.
 * A step on the sampling edge itself would reach H through the nonlinear preamp load.
-XCtrim H trim_drive sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mf=1 $ removes about half the offset, more costs SFDR at ss_cold
+XCtrim H trim_drive sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mf=1 $ lifts H by about 11.5 mV in the core, so the ladder end segments can take up the rest of the held offset
 XMtrimp1 trim_stack PHI_T VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMtrimp2 trim_drive phi_b_bar trim_stack VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Small, so the PHI_T edge kicks trim_drive less than 0.1 V past the rails at ff_hot

@@ -4,7 +4,7 @@ NELTA is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 with per-comparator of
 
 ## Operation
 
-CLK samples the input on its rising edge: the bottom-plate switch opens about 0.08 ns after the CLK crossing and the bootstrapped top switch about 0.1 ns later. The preamplifiers are released while the top switch still conducts, the StrongARM latches fire about 0.86 ns after the crossing (0.98 ns at ss_cold), and the SR latches hold the thermometer code until the next decision. The encoder registers the Gray code on the next rising CLK edge, so D[4:0] carries a sample one cycle after it was taken.
+CLK samples the input on its rising edge. In the clkgen bench of the CI run of commit 2358313, PHI_B falls 0.079 ns after the CLK crossing at tt (0.075 ns to 0.100 ns over the corners) and PHI_T 0.162 ns after it (0.144 ns to 0.201 ns); in a core run at tt the bootstrapped switch's gate was below VIN plus 0.5 V about 0.2 ns after the crossing. The NMOS-input preamps are released at 0.129 ns and the PMOS-input ones at 0.168 ns, and the latch clock rises at 0.858 ns (0.761 ns at ff_hot to 1.064 ns at ss_hot). The SR latches hold the thermometer code until the next decision. The encoder registers the Gray code on the next rising CLK edge, so D[4:0] carries a sample one cycle after it was taken.
 
 The ladder's string spans 0.977 of VREFP minus VREFN between two short end segments, so each tap equals the held value of an input at its ideal threshold. The track-and-hold's held value is about 2.3 % short of its input in gain, and the ladder takes this up.
 

@@ -28,28 +28,39 @@ Xp_t2 t2 t1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.5
 Xn_t3 PHI_T t2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xp_t3 PHI_T t2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
+* PREAMP RELEASE
+* reln falls once CLK is high, PHI_T is low and PHI_B has returned high. The preamps then
+* leave reset only after the bottom plate is grounded again, because the top switch's
+* turn-off swings H by about -150 mV while the bottom plate floats, and preamps released
+* into that swing were still recovering at the latch edge.
+Xn_rel1 reln CLK nrel1 VSSA sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ NAND3, series stack twice as wide for the release edge
+Xn_rel2 nrel1 PHI_B nrel2 VSSA sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xn_rel3 nrel2 tlo VSSA VSSA sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xp_rel1 reln CLK VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset edge is not critical
+Xp_rel2 reln PHI_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xp_rel3 reln tlo VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * PHI_R: PMOS-SLICE RESET
-* Released by CLK, set again only once PHI_LB has returned high.
-Xn_lbb lbb PHI_LB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ interlock sense only
-Xp_lbb lbb PHI_LB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xn_ra1 ra CLK VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NOR, fast release edge
-Xn_ra2 ra lbb VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xp_ra1 pra CLK VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up
-Xp_ra2 ra lbb pra VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xn_r1 r1 ra VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout of three toward 160 fF
-Xp_r1 r1 ra VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xn_r2 PHI_R r1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ drives the 15 PMOS-slice reset switches
-Xp_r2 PHI_R r1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=14 L=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* High while reln is high, set again only once PHI_LB has returned high.
+* The NAND's pull-down is weak, so PHI_R returns high well after PHI_LB, while its pull-up gives a fast release.
+Xn_ra1 ra reln nra VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xn_ra2 nra PHI_LB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xp_ra1 ra reln VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout of two into the driver
+Xp_ra2 ra PHI_LB VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xn_r2 PHI_R ra VSSA VSSA sky130_fd_pr__nfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ drives the 15 PMOS-slice reset switches
+Xp_r2 PHI_R ra VDDA VDDA sky130_fd_pr__pfet_01v8 W=14 L=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * PHI_RB: NMOS-SLICE RESET
-* Released by CLK, set again only once PHI_L has returned low. One inverter after the NOR
-* releases the NMOS preamps while the top switch still conducts, so their kick lands on VIN.
-Xn_rb1 rb CLK VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR, drives the output stage
-Xn_rb2 rb PHI_L VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xp_rb1 prb CLK VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up
-Xp_rb2 rb PHI_L prb VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xn_rb5 PHI_RB rb VSSA VSSA sky130_fd_pr__nfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ drives the 16 NMOS-slice reset switches
-Xp_rb5 PHI_RB rb VDDA VDDA sky130_fd_pr__pfet_01v8 W=14 L=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* Low while reln is high, set again only once PHI_L has returned low (lb high).
+* Skewed as the PHI_R NAND.
+Xn_rb1 rb reln nrb VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xn_rb2 nrb lb VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xp_rb1 rb reln VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xp_rb2 rb lb VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xn_rb3 rbb rb VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout of two toward the driver
+Xp_rb3 rbb rb VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xn_rb5 PHI_RB rbb VSSA VSSA sky130_fd_pr__nfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ drives the 16 NMOS-slice reset switches
+Xp_rb5 PHI_RB rbb VDDA VDDA sky130_fd_pr__pfet_01v8 W=14 L=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * LATCH DELAY
 * The rising edge charges a MOS gate capacitor through res_high_po, the same
@@ -57,7 +68,7 @@ Xp_rb5 PHI_RB rb VDDA VDDA sky130_fd_pr__pfet_01v8 W=14 L=0.15 ad=4.06 as=4.06 p
 * it at once through the NMOS.
 Xp_dly rdly ckb VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance small against the poly
 Xn_dly dly ckb VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast discharge during reset
-Xr_dly rdly dly VSSA sky130_fd_pr__res_high_po w=0.35 l=11 $ about 12 kohm, with 45 fF sets 0.65 ns from PHI_R to PHI_L
+Xr_dly rdly dly VSSA sky130_fd_pr__res_high_po w=0.35 l=18 $ about 20 kohm, with 45 fF puts the latch clock 0.3 ns or more after the preamp release
 Xc_dly VDDA dly VDDA VDDA sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gate capacitor, inverted over the swing that matters, about 40 fF
 Xn_d1 d1 dly VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, slow input ramp
 Xp_d1 d1 dly VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

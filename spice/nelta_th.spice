@@ -37,8 +37,11 @@ XMinvbn phi_b_bar PHI_B VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=
 * Ctrim lifts H by a fixed step after the top switch has opened. trim_drive rises with PHI_B at 0.35 ns and falls when track resumes.
 * A step on the sampling edge itself would reach H through the nonlinear preamp load.
 XCtrim H trim_drive sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mf=1 $ lifts H by about 11.5 mV in the core, so the ladder end segments can take up the rest of the held offset
-XMtrimp1 trim_stack PHI_T VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMtrimp2 trim_drive phi_b_bar trim_stack VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* H's step when track resumes reaches trim_drive through Ctrim, and pushed it 0.1 V below VSSA at ff_hot.
+XCdrive trim_drive VSSA sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 mf=1 $ about 40 fF, divides that step by three
+* Wide, so trim_drive is up within about 0.1 ns of PHI_B and H has its final value when the preamps are released.
+XMtrimp1 trim_stack PHI_T VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMtrimp2 trim_drive phi_b_bar trim_stack VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Small, so the PHI_T edge kicks trim_drive less than 0.1 V past the rails at ff_hot
 XMtrimn1 trim_drive PHI_T VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMtrimn2 trim_drive phi_b_bar VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

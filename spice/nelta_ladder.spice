@@ -1,48 +1,48 @@
 .subckt nelta_ladder VREFP VREFN VSSA T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 
 * END SEGMENTS
-* The string spans 0.977 of VREFP minus VREFN, and its ends sit 5 mV above VREFN and
-* 13 mV below VREFP, so each tap equals the held value of an input at its ideal
-* threshold. This takes up the track-and-hold's gain (about -2.3 %) and offset.
-Xrbottom VREFN bottom VSSA sky130_fd_pr__res_high_po w=40 l=1.41 $ about 22 ohm, 0.22 segment
-Xrtop top VREFP VSSA sky130_fd_pr__res_high_po w=20 l=1.97 $ about 53 ohm, 0.53 segment
+* The end segments set the span and the offset of the string, so that each tap equals
+* the held value of an input at its ideal threshold. This takes up the track-and-hold's
+* gain and offset as the converter sees them at the latch edge.
+Xrbottom VREFN bottom VSSA sky130_fd_pr__res_high_po w=160 l=0.89 $ about 4.5 ohm, 0.18 segment
+Xrtop top VREFP VSSA sky130_fd_pr__res_high_po w=80 l=1.24 $ about 10.3 ohm, 0.41 segment
 
 * 32 EQUAL SEGMENTS
-* Segments are 10 um wide for matching. Each is 34 ohm of head and 66 ohm
-* of body (w=10 l=1.78), and the Pelgrom terms of both give about 0.6 %
-* per segment, so the mid-scale tap moves by about 0.4 mV sigma (0.016 LSB,
-* 3 sigma under 0.05 LSB).
-Xr1 bottom T1 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr2 T1 T2 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr3 T2 T3 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr4 T3 T4 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr5 T4 T5 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr6 T5 T6 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr7 T6 T7 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr8 T7 T8 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr9 T8 T9 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr10 T9 T10 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr11 T10 T11 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr12 T11 T12 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr13 T12 T13 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr14 T13 T14 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr15 T14 T15 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr16 T15 T16 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr17 T16 T17 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr18 T17 T18 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr19 T18 T19 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr20 T19 T20 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr21 T20 T21 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr22 T21 T22 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr23 T22 T23 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr24 T23 T24 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr25 T24 T25 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr26 T25 T26 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr27 T26 T27 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr28 T27 T28 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr29 T28 T29 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr30 T29 T30 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr31 T30 T31 VSSA sky130_fd_pr__res_high_po w=10 l=1.78
-Xr32 T31 top VSSA sky130_fd_pr__res_high_po w=10 l=1.78
+* 25 ohm each (w=40 l=1.78), 1 mA from the references. The slices' release and latch
+* kick the taps together, and the string's slowest mode, about R C / pi^2 of the whole
+* ladder, has to settle before the latch edge. With 100 ohm segments it was 0.37 ns,
+* and mid-scale taps still sat 2 mV to 3 mV high at the latch.
+Xr1 bottom T1 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr2 T1 T2 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr3 T2 T3 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr4 T3 T4 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr5 T4 T5 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr6 T5 T6 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr7 T6 T7 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr8 T7 T8 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr9 T8 T9 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr10 T9 T10 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr11 T10 T11 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr12 T11 T12 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr13 T12 T13 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr14 T13 T14 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr15 T14 T15 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr16 T15 T16 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr17 T16 T17 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr18 T17 T18 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr19 T18 T19 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr20 T19 T20 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr21 T20 T21 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr22 T21 T22 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr23 T22 T23 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr24 T23 T24 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr25 T24 T25 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr26 T25 T26 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr27 T26 T27 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr28 T27 T28 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr29 T28 T29 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr30 T29 T30 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr31 T30 T31 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr32 T31 top VSSA sky130_fd_pr__res_high_po w=40 l=1.78
 
 .ends nelta_ladder

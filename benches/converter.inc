@@ -89,6 +89,22 @@ Rd2 d2 0 100k
 Rd3 d3 0 100k
 Rd4 d4 0 100k
 
+* OPERATING POINT
+* Without these nodesets the operating point took over 3000 Newton iterations and left
+* the SR latches at mid-supply. Values are those of the converter at rest with CLK low.
+.nodeset v(xcore.vbn)=0.704 v(xcore.vbp)=0.729
+.nodeset v(xcore.trp_p)=0.352 v(xcore.trm_p)=0.303 v(xcore.trp_n)=1.652 v(xcore.trm_n)=1.582
+.nodeset v(xcore.phi_b)=1.8 v(xcore.phi_t)=1.8 v(xcore.phi_r)=1.8 v(xcore.phi_lb)=1.8
+.nodeset v(xcore.phi_l)=0 v(xcore.phi_rb)=0
+.nodeset v(t1)=0 v(xcore.xslice1.qb)=1.8 v(t2)=0 v(xcore.xslice2.qb)=1.8 v(t3)=0 v(xcore.xslice3.qb)=1.8 v(t4)=0 v(xcore.xslice4.qb)=1.8
+.nodeset v(t5)=0 v(xcore.xslice5.qb)=1.8 v(t6)=0 v(xcore.xslice6.qb)=1.8 v(t7)=0 v(xcore.xslice7.qb)=1.8 v(t8)=0 v(xcore.xslice8.qb)=1.8
+.nodeset v(t9)=0 v(xcore.xslice9.qb)=1.8 v(t10)=0 v(xcore.xslice10.qb)=1.8 v(t11)=0 v(xcore.xslice11.qb)=1.8 v(t12)=0 v(xcore.xslice12.qb)=1.8
+.nodeset v(t13)=0 v(xcore.xslice13.qb)=1.8 v(t14)=0 v(xcore.xslice14.qb)=1.8 v(t15)=0 v(xcore.xslice15.qb)=1.8 v(t16)=0 v(xcore.xslice16.qb)=1.8
+.nodeset v(t17)=0 v(xcore.xslice17.qb)=1.8 v(t18)=0 v(xcore.xslice18.qb)=1.8 v(t19)=0 v(xcore.xslice19.qb)=1.8 v(t20)=0 v(xcore.xslice20.qb)=1.8
+.nodeset v(t21)=0 v(xcore.xslice21.qb)=1.8 v(t22)=0 v(xcore.xslice22.qb)=1.8 v(t23)=0 v(xcore.xslice23.qb)=1.8 v(t24)=0 v(xcore.xslice24.qb)=1.8
+.nodeset v(t25)=0 v(xcore.xslice25.qb)=1.8 v(t26)=0 v(xcore.xslice26.qb)=1.8 v(t27)=0 v(xcore.xslice27.qb)=1.8 v(t28)=0 v(xcore.xslice28.qb)=1.8
+.nodeset v(t29)=0 v(xcore.xslice29.qb)=1.8 v(t30)=0 v(xcore.xslice30.qb)=1.8 v(t31)=0 v(xcore.xslice31.qb)=1.8
+
 * RUN
 * 4 edges of settling and reset, 128 samples, one more edge for the last code.
 .control

@@ -23,10 +23,13 @@ def main(report_path):
     print(f"verdict: {report['verdict']}")
     spec = report_path.parent / "spec"
     print(f"{'bench':<16}{'runs':>6}{'core-s':>10}{'longest-s':>11}")
+    total = 0.0
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()) if spec.is_dir() else []:
         times = [seconds for folder in bench.iterdir() if folder.is_dir() and (seconds := run_seconds(folder)) is not None]
         if times:
+            total += sum(times)
             print(f"{bench.name:<16}{len(times):>6}{sum(times):>10.0f}{max(times):>11.0f}")
+    print(f"simulation core-minutes: {total / 60:.1f}")
     return 0
 
 

@@ -39,6 +39,8 @@ Each entry is a design failure met while building the converter, with its cause 
 - **Held gain and offset in the core.** With the final slices the held value was 13.5 mV low at 0.8 V and about 2.3 % short in gain (slow ramp and sine probes of the core at tt). The T/H offset capacitor was raised from 2.6 um to 3.2 um a side, which lifted H by about 11.5 mV, and the ladder gained a 22 ohm segment at VREFN and a 53 ohm segment at VREFP. The string then spans 0.977 of the reference and each tap sits at the held value of an input at its ideal threshold. The ladder bench prints the taps against the ideal input thresholds, so its tap_error_mv now reads the designed shift (+5.0 mV at T1 to -12.6 mV at T31 at tt).
 - **What was tried first and did not help.** Before the front ends were resized, a stronger T/H gate pull-down, a regular-threshold bottom-plate switch and an earlier release of the NMOS preamps were each run on the core at tt, and none moved the error by more than 0.5 mV. The stronger pull-down and the regular-threshold switch were taken out again. The earlier release of the NMOS preamps was kept, because their kick then lands on VIN while the top switch still conducts.
 - **Converter runs too slow.** The first 128-sample sine at tt was stopped by the 30-minute limit. ngspice used its SPARSE solver, and half of each slice's devices were static transmission gates on the trim references. The benches now select KLU, a single pass device replaces each transmission gate on the trim references (84 devices a slice down to 64), and the maximum step is 100 ps, which gives about 27 minutes at tt. This is still above the planned 15 core-minutes a run.
-- **Ramp and sine disagree at tt (not fixed yet).** In the CI run of commit 8b2ca1e the 96.875 MHz sine gives no code error at tt, but the slow ramp puts slices 7 to 10 9 mV to 15 mV high and slices 25 to 31 3 mV to 9 mV low, so 4 ramp samples fall outside the guard band. The end segments were sized from short sine probes, whose fitted aperture mixes the held gain with the sampling instant. The held error of the th bench with slow inputs (+10.0 mV at 0.4 V, -8.5 mV at 1.2 V, tt) is the figure to size them from, and the nominal slices' own offset at code 0 (-3.8 mV PMOS, -4.2 mV NMOS at tt) must be counted with it.
-- **Sine record misses 4 codes at tt (not fixed yet).** The phase of the 128-sample sine was chosen for a sampling instant 95 ps after the CLK crossing, fitted on ten samples of a probe, and the whole record fits 46 ps. The record then does not reach every code. `python3 -m nelta.stimulus --first 22.5e-9 --aperture 46e-12` gives the phase for the fitted instant.
+- **Ramp thresholds 9 mV to 15 mV high on slices 7 to 10.** A slow ramp at tt was run with H, every tap and every preamp output saved, and a staircase that parks the input on each ideal threshold for one cycle gave each slice's threshold against the source (core probes at tt without the encoder, run outside CI from decks that are not kept in the project). The cause lay in the first 0.5 ns of hold. With the bottom plate open, the top switch's turn-off swings H by about -150 mV, and the preamps were released at 0.13 ns and 0.17 ns, right into that swing. The PMOS common sources followed H down and slewed back on their 60 uA tails, which pulled H and the taps while the preamp outputs were still recovering from an output of about +170 mV. At the latch edge the PMOS preamp outputs still carried about 25 mV of that transient, which is 12 mV at the input. The ladder's end segments had been sized with this lag in them, so the error showed as a bow: PMOS slices 5 mV to 12 mV high, NMOS slices -2 mV to +2 mV against the source.
+- **Fix, in three parts.** The preamps now leave reset only once CLK is high, PHI_T is low and PHI_B has returned high (a NAND3 in the clock generator), and the latch clock moved later by about 0.2 ns to keep 0.27 ns to 0.46 ns between release and latch at every corner (clkgen bench). The T/H offset capacitor's drive is stronger, so H has its final value when the preamps are released. Last, the taps kept a common shift of 2 mV to 3 mV at the latch edge, because the slices' release and latch kick all taps together and the string's slowest mode, about R C / pi^2 of the whole ladder, was 0.37 ns with 100 ohm segments. The segments are now 25 ohm (1 mA from the references, 0.6 mW more). Each step was run on the staircase: PMOS thresholds +5.4 mV to +11.9 mV with the first cut (at ngspice's default trtol=7), -1.8 mV to +3.5 mV after the release and drive changes, and -2.4 mV to +1.1 mV for all 31 slices with the 25 ohm ladder and its end segments refitted on the same staircase (both at trtol=1, as in the converter runs).
+- **Sine record misses a code at tt.** The phase of the 128-sample sine was first chosen for a sampling instant 95 ps after the CLK crossing, and the records fit 46 ps and, after the release change, 60 ps. 62 cycles in 128 samples leave 64 distinct phases for 32 codes, so the best phase gives the shallowest code a sample only 0.19 LSB deep, and a fitted delay 10 ps off gives 0.1 LSB. The stimulus now picks the phase by the depth of the shallowest code over the fitted delay plus and minus 10 ps, and the sine uses the phase for 60 ps.
+- **Solver settings that were tried and rejected.** XSPICE devices make ngspice cut trtol from 7 to 1, which doubles the accepted time points of a record. With xtrtol=7 a record ran 1.7 times faster, but the analog solver then rejects steps after the encoder's inputs have already been passed to Icarus, which cannot go back in time ('time reversal' in the log), and the ramp read 15 code errors with errors of up to 6 LSB. Device bypass (option bypass=1) ran a record about 1.2 times faster and gave the same 128 ramp codes, but one sine code differed (a sample within the guard band). Neither is used. The converter's operating point now starts from nodesets, which took it from 3256 Newton iterations to 501.
 - **Two trim samples fail at ss_cold.** With W=6 input pairs, samples 13 and 20 at ss_cold end with a failed search transient (the operating point of one decision does not converge), so both offset rows have no value there. The bench now stops such a run at once, where it first kept widening its search window until the time-out. An .ic on the SR latch outputs replaced the nodeset, which had let one tt sample start with Q high and end its transient at once.

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed twice by reviewers who had no part in it and were given only the
-requirements and the plan. The tables below keep every failing case that they could show,
+requirements and the plan, and its second revision once more together with the first cut. The tables below keep every failing case that they could show,
 the fix that went into the design, and the bench, row or test that covers it. A case marked
 *not yet covered* has no run that shows it today and stands in ``signoff/pending``.
 
@@ -133,11 +133,89 @@ Each case was run on the shortest simulation that could show it.
        gain and offset, so each tap equals the held value of an input at its ideal threshold.
      - th bench, err_low_mv and err_high_mv with the preamp front ends as load (rows
        th_error_low and th_error_high, printed); rows ramp_code_errors and sine_code_errors on
-       the whole converter. The sine meets its row at tt and the ramp does not yet (4 samples),
-       so the case stays open in ``signoff/pending``.
+       the whole converter, both met at tt.
    * - The same trim sign bit moves PMOS and NMOS thresholds in opposite directions.
      - minor
      - TRIM bit 3 set raises the threshold in every slice; the sign is wired oppositely in
        the two slice types.
      - trim bench, which applies codes +7 and -7 to both slice types and reports the smallest
        span in either direction, so a reversed sign reads as a negative span (row trim_range).
+
+Third review
+------------
+
+The first cut was read netlist by netlist with its CI run and a profile of one converter
+record, and the second revision of the plan was read against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The trim search judges each slice against the ideal threshold, so the production code
+       trims away the ladder's designed shift.
+     - serious
+     - Search and judge against the tap voltage as the nominal ladder sets it.
+     - *not yet covered*: the trim bench still uses the ideal threshold (``signoff/pending``,
+       trim_against_tap).
+   * - A uniform 5.9 mV step leaves 5.1 mV of rounding at 3 sigma, and no uniform step meets
+       both the rounding budget and 30 mV of range at ss_hot.
+     - serious
+     - Graded magnitudes finer near zero.
+     - *not yet covered*: the slices still have binary magnitudes (``signoff/pending``,
+       graded_trim; rows offset_after_p and offset_after_n).
+   * - Mean and code-0 drift were not budgeted, and drift alone is about 4.9 mV at 3 sigma.
+     - serious
+     - The budget adds the mean linearly; drift gets its own 2.5 mV target.
+     - *not yet covered*: the trim bench does not print each sample's code-0 drift yet
+       (``signoff/pending``, offset_drift).
+   * - The replica preamps' own offset scales every step of a die.
+     - serious
+     - The replica's share of the step below 5 % at 3 sigma.
+     - *not yet covered* (``signoff/pending``, replica_offset).
+   * - The slow ramp puts slices 7 to 10 9 mV to 15 mV high and slices 25 to 31 low, an error
+       that no slice trim can reach.
+     - serious
+     - Found with probes of H, the taps and the preamp outputs at the latch edge: the preamps
+       were released into the held node's swing while the bottom plate floated, and the
+       ladder's slowest mode had not settled at the latch. The preamps are now released once
+       PHI_B has returned high, the latch clock follows, and the ladder segments are 25 ohm
+       (design notes).
+     - rows ramp_code_errors and ramp_missing_codes at tt.
+   * - A converter record costs 26 to 28 core-minutes and CI 270 core-minutes.
+     - serious
+     - A record at most 15 core-minutes, found by profiling one cycle.
+     - CI prints its simulation core-minutes and wall time. Not met: the record still runs at
+       trtol=1 (``signoff/pending``, run_budget).
+   * - The th bench with 31 whole slices as load would run past 30 minutes.
+     - serious
+     - The th bench loads H with the slices' front ends only.
+     - row th_sfdr at every corner, with the bench's run time printed by CI.
+   * - The th bench copies the front ends device by device, so a resize never reaches it.
+     - minor
+     - Derive the load from the slice netlists.
+     - *not yet covered*: the th bench still holds its own copies (``signoff/pending``,
+       th_load_copy).
+   * - A production search that runs off the top applies code 8.
+     - minor
+     - No search applies a code outside -7 to +7.
+     - *not yet covered* (``signoff/pending``, search_code_range).
+   * - Centring the sine's phase over every corner's fitted delay leaves gaps wider than a
+       narrowed code.
+     - minor
+     - The phase is set for the delay that the tt record fits.
+     - row sine_missing_codes at tt; the stimulus picks the phase with the deepest shallowest
+       code over the fitted delay plus and minus 10 ps (tests of the stimulus).
+   * - The comparator noise estimate integrates the preamp only.
+     - minor
+     - Include the latch's input pair through the preamp gain.
+     - *not yet covered*: stretch row cmp_noise is still the preamp alone
+       (``signoff/pending``, cmp_noise_latch).
+   * - The converter's operating point takes 3256 Newton iterations and leaves the SR latches
+       at mid-supply.
+     - minor
+     - Nodesets for the bias, phases, trim references and latches.
+     - converter benches; 735 iterations in a 60 ns profile of the tt sine.

@@ -42,8 +42,8 @@ XCdrive trim_drive VSSA sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 mf=1 $ about 40 f
 * Wide, so trim_drive is up within about 0.1 ns of PHI_B and H has its final value when the preamps are released.
 XMtrimp1 trim_stack PHI_T VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMtrimp2 trim_drive phi_b_bar trim_stack VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Small, so the PHI_T edge kicks trim_drive less than 0.1 V past the rails at ff_hot
-XMtrimn1 trim_drive PHI_T VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMtrimn2 trim_drive phi_b_bar VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Sized with Cdrive, so trim_drive is low within about 0.3 ns of track resuming and no longer pulls H through Ctrim
+XMtrimn1 trim_drive PHI_T VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMtrimn2 trim_drive phi_b_bar VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .ends nelta_th

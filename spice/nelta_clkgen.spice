@@ -68,7 +68,7 @@ Xp_rb5 PHI_RB rbb VDDA VDDA sky130_fd_pr__pfet_01v8 W=14 L=0.15 ad=4.06 as=4.06 
 * it at once through the NMOS.
 Xp_dly rdly ckb VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance small against the poly
 Xn_dly dly ckb VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast discharge during reset
-Xr_dly rdly dly VSSA sky130_fd_pr__res_high_po w=0.35 l=18 $ about 20 kohm, with 45 fF puts the latch clock 0.3 ns or more after the preamp release
+Xr_dly rdly dly VSSA sky130_fd_pr__res_high_po w=0.35 l=18 $ about 20 kohm, with 45 fF puts the latch clock 0.27 ns to 0.46 ns after the preamp release over the corners
 Xc_dly VDDA dly VDDA VDDA sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gate capacitor, inverted over the swing that matters, about 40 fF
 Xn_d1 d1 dly VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, slow input ramp
 Xp_d1 d1 dly VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -91,7 +91,7 @@ Rd4 d4 0 100k
 
 * OPERATING POINT
 * Without these nodesets the operating point took over 3000 Newton iterations and left
-* the SR latches at mid-supply. Values are those of the converter at rest with CLK low.
+* the SR latches at mid-supply. Values are taken from the first cut's operating point with CLK low.
 .nodeset v(xcore.vbn)=0.704 v(xcore.vbp)=0.729
 .nodeset v(xcore.trp_p)=0.352 v(xcore.trm_p)=0.303 v(xcore.trp_n)=1.652 v(xcore.trm_n)=1.582
 .nodeset v(xcore.phi_b)=1.8 v(xcore.phi_t)=1.8 v(xcore.phi_r)=1.8 v(xcore.phi_lb)=1.8

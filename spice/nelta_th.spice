@@ -34,15 +34,15 @@ XMinvbp phi_b_bar PHI_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=
 XMinvbn phi_b_bar PHI_B VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * HELD ERROR TRIM
-* Ctrim lifts H by a fixed step after the top switch has opened. trim_drive rises with PHI_B at 0.35 ns and falls when track resumes.
+* Ctrim lifts H by a fixed step after the top switch has opened. trim_drive rises with PHI_B and falls when track resumes.
 * A step on the sampling edge itself would reach H through the nonlinear preamp load.
 XCtrim H trim_drive sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mf=1 $ lifts H by about 11.5 mV in the core, so the ladder end segments can take up the rest of the held offset
 * H's step when track resumes reaches trim_drive through Ctrim, and pushed it 0.1 V below VSSA at ff_hot.
 XCdrive trim_drive VSSA sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 mf=1 $ about 40 fF, divides that step by three
-* Wide, so trim_drive is up within about 0.1 ns of PHI_B and H has its final value when the preamps are released.
+* Wide, so trim_drive is up soon after PHI_B and H has its final value when the preamps are released.
 XMtrimp1 trim_stack PHI_T VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMtrimp2 trim_drive phi_b_bar trim_stack VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Sized with Cdrive, so trim_drive is low within about 0.3 ns of track resuming and no longer pulls H through Ctrim
+* Three times the first cut's width for three times its load, so trim_drive falls early in track and no longer pulls H through Ctrim
 XMtrimn1 trim_drive PHI_T VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMtrimn2 trim_drive phi_b_bar VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 

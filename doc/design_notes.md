@@ -42,6 +42,7 @@ Each entry is a design failure met while building the converter, with its cause 
 - **Ramp thresholds 9 mV to 15 mV high on slices 7 to 10.** A slow ramp at tt was run with H, every tap and every preamp output saved, and a staircase that parks the input on each ideal threshold for one cycle gave each slice's threshold against the source (core probes at tt without the encoder, run outside CI from decks that are not kept in the project). The cause lay in the first 0.5 ns of hold. With the bottom plate open, the top switch's turn-off swings H by about -150 mV, and the preamps were released at 0.13 ns and 0.17 ns, right into that swing. The PMOS common sources followed H down and slewed back on their 60 uA tails, which pulled H and the taps while the preamp outputs were still recovering from an output of about +170 mV. At the latch edge the PMOS preamp outputs still carried about 25 mV of that transient, which is 12 mV at the input. The ladder's end segments had been sized with this lag in them, so the error showed as a bow: PMOS slices 5 mV to 12 mV high, NMOS slices -2 mV to +2 mV against the source.
 - **Fix, in three parts.** The preamps now leave reset only once CLK is high, PHI_T is low and PHI_B has returned high (a NAND3 in the clock generator), and the latch clock moved later by about 0.2 ns to keep 0.27 ns to 0.46 ns between release and latch at every corner (clkgen bench). The T/H offset capacitor's drive is stronger, so H has its final value when the preamps are released. Last, the taps kept a common shift of 2 mV to 3 mV at the latch edge, because the slices' release and latch kick all taps together and the string's slowest mode, about R C / pi^2 of the whole ladder, was 0.37 ns with 100 ohm segments. The segments are now 25 ohm (1 mA from the references, 0.6 mW more). Each step was run on the staircase: PMOS thresholds +5.4 mV to +11.9 mV with the first cut (at ngspice's default trtol=7), -1.8 mV to +3.5 mV after the release and drive changes, and -2.4 mV to +1.1 mV for all 31 slices with the 25 ohm ladder and its end segments refitted on the same staircase (both at trtol=1, as in the converter runs).
 - **Offset-trim drive past the rails, and then slow in track.** At ff_hot the th bench showed 1.99 V across the drive's PMOS, because H's step when track resumes reached trim_drive through Ctrim and pushed it below VSSA (the first cut had 1.990 V there too). A 40 fF capacitor from trim_drive to VSSA divides that step by three and brought the worst device to 1.976 V. With the pull-down left at W=0.5, trim_drive then fell so slowly in track that it dragged H through Ctrim, and the th bench's bandwidth step read a negative bandwidth at ss_cold and ss_hot (CI run of commit bab0ead). The pull-down devices are now W=1.5, which gives 2.18 GHz at ss_cold and 2.26 GHz at ff_hot with every device within 1.98 V (th bench, signoff sim).
+- **Trim step and ss_cold trim samples after the later release (not fixed).** With 0.27 ns to 0.46 ns between release and latch, where the first cut left about 0.7 ns, the preamp has less gain at the latch edge, so the finger step referred to the input grew to 5.8 mV at tt (40.7 mV over seven steps). The NMOS slice's offset after trim then reads +6.1 mV at 3 sigma at tt, where the first cut was within 5.2 mV, because rounding dominates. At ss_cold five of 40 trim samples now end with a search transient that stops at its first time point, where two did before (CI runs of commits bab0ead and 21065e9). The cause of those stops is not found yet. The graded magnitudes of the offset budget are the planned fix for the rounding, and both rows stay open.
 - **Sine record misses a code at tt.** The phase of the 128-sample sine was first chosen for a sampling instant 95 ps after the CLK crossing, and the records fit 46 ps and, after the release change, 60 ps. 62 cycles in 128 samples leave 64 distinct phases for 32 codes, so the best phase gives the shallowest code a sample only 0.19 LSB deep, and a fitted delay 10 ps off gives 0.1 LSB. The stimulus now picks the phase by the depth of the shallowest code over the fitted delay plus and minus 10 ps, and the sine uses the phase for 60 ps.
 - **Solver settings that were tried and rejected.** XSPICE devices make ngspice cut trtol from 7 to 1, which doubles the accepted time points of a record. With xtrtol=7 a record ran 1.7 times faster, but the analog solver then rejects steps after the encoder's inputs have already been passed to Icarus, which cannot go back in time ('time reversal' in the log), and the ramp read 15 code errors with errors of up to 6 LSB. Device bypass (option bypass=1) ran a record about 1.2 times faster and gave the same 128 ramp codes, but one sine code differed (a sample within the guard band). Neither is used. A 60 ns profile of the final tt sine (rusage all) gives 2918 accepted and 982 rejected time points and 14097 Newton iterations, and 128 s of its 164 s of transient go to device evaluation, so the record's cost is set by trtol=1 and the device count, not by the solver's matrix work. The converter's operating point now starts from nodesets, which took it from 3256 Newton iterations to 735 (60 ns profiles of the tt sine, first cut and final netlists).
 - **Two trim samples fail at ss_cold.** With W=6 input pairs, samples 13 and 20 at ss_cold end with a failed search transient (the operating point of one decision does not converge), so both offset rows have no value there. The bench now stops such a run at once, where it first kept widening its search window until the time-out. An .ic on the SR latch outputs replaced the nodeset, which had let one tt sample start with Q high and end its transient at once.

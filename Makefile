@@ -19,15 +19,20 @@ build/rtl/nelta_encoder.vvp: rtl/nelta_encoder.sv
 	iverilog -g2012 -Wall -o $@ -s nelta_encoder $<
 
 # NETLISTS
-core: spice/nelta_core.spice
+core: spice/nelta_core.spice benches/th_load.inc
 
 spice/nelta_core.spice: scripts/make_core.py
 	$(PYTHON) scripts/make_core.py $@
+
+benches/th_load.inc: scripts/make_th_load.py spice/nelta_slice_p.spice spice/nelta_slice_n.spice
+	$(PYTHON) scripts/make_th_load.py $@
 
 check-core:
 	mkdir -p build
 	$(PYTHON) scripts/make_core.py build/nelta_core.spice
 	cmp build/nelta_core.spice spice/nelta_core.spice
+	$(PYTHON) scripts/make_th_load.py build/th_load.inc
+	cmp build/th_load.inc benches/th_load.inc
 
 # TESTS
 test: setup rtl check-core
@@ -41,6 +46,12 @@ convert: setup rtl
 	signoff sim $(CONFIG) sine --corner tt
 	cat build/signoff/nelta.sim.sine/spec/sine/tt/codes.txt
 
+# TRIM WIRING
+.PHONY: wiring
+
+wiring: setup rtl
+	signoff sim $(CONFIG) wiring --corner tt
+
 # SIGN-OFF
 signoff: setup rtl
 	signoff run $(CONFIG)
@@ -52,3 +63,17 @@ build/rtl/encoder_late_slice.vvp: rtl/nelta_encoder.sv benches/encoder_late_slic
 
 late-slice: build/rtl/encoder_late_slice.vvp
 	vvp -n $<
+
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p build/layout
+	$(MAGIC) layout/nelta_slices.tcl </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	grep "^nelta_slice\|^warning" build/layout/magic.log
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/nelta_slice_p.gds doc/nelta_slice_p.png --width 260
+	$(PYTHON_EXE) layout/render.py build/layout/nelta_slice_n.gds doc/nelta_slice_n.png --width 260
+	$(PYTHON_EXE) layout/render.py build/layout/nelta_slice_array.gds doc/nelta_slice_array.png --width 1600 --no-labels

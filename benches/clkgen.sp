@@ -16,17 +16,17 @@ Rclk clk_src clk 50
 Xdut vdda 0 clk phi_b phi_t phi_r phi_rb phi_l phi_lb nelta_clkgen
 
 * PHASE LOADS
-* one T/H bottom-plate NMOS W=20 L=0.15 (40 fF) plus 100 fF wire
-Cb phi_b 0 140f
+* one T/H bottom-plate NMOS W=80 L=0.15 (about 150 fF) plus 100 fF wire
+Cb phi_b 0 250f
 * one bootstrap circuit (100 fF) plus 100 fF wire
 Ct phi_t 0 200f
-* 31 reset switch gates at 2 fF plus 100 fF wire, on each line
-Cr phi_r 0 162f
-Crb phi_rb 0 162f
-* 16 NMOS-input latches at 15 fF plus 100 fF wire
-Cl phi_l 0 340f
-* 15 PMOS-input latches at 15 fF plus 100 fF wire
-Clb phi_lb 0 325f
+* The drawn slices, 100 fF of wire to the array on each line. A slice loads its own
+* latch clock with about 45 fF (rails from the extraction, tail and reset gates), its
+* own reset phase with 18 fF and each of the other two phases with 10 fF of rail.
+Cr phi_r 0 530f
+Crb phi_rb 0 538f
+Cl phi_l 0 922f
+Clb phi_lb 0 918f
 
 .control
 set num_threads=1

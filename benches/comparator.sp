@@ -22,14 +22,16 @@ rclk clks clk 50
 xclk vdda 0 clk phib phit r rb l lb nelta_clkgen
 
 * PHASE LOADS
-* T/H on PHI_B and PHI_T, then 100 fF of wire and the slices not placed here:
-* 11 PMOS and 12 NMOS slices, at 2 fF a reset gate and 15 fF a latch tail.
+* T/H on PHI_B and PHI_T, then 100 fF of wire and the 11 PMOS and 12 NMOS slices
+* not placed here. A drawn slice loads its own latch clock with about 45 fF (rails
+* from the extraction, tail and reset gates), its own reset phase with 18 fF and
+* each of the other two phases with 10 fF of rail.
 cphib phib 0 100f
 cphit phit 0 100f
-cr r 0 122f
-crb rb 0 124f
-cl l 0 280f
-clb lb 0 265f
+cr r 0 418f
+crb rb 0 426f
+cl l 0 714f
+clb lb 0 702f
 
 * LADDERS
 * Each PMOS and NMOS slice pair has its own ladder, so that every tap carries
@@ -110,6 +112,36 @@ cqnk qnk 0 5f
 xnj vdda 0 hnj tnj trpn trmn vbn vbp r rb l lb 0 0 0 0 qnj nelta_slice_n
 cqnj qnj 0 5f
 
+* LATCH NOISE CASES
+* One slice of each type is held in the state in which its latch integrates: preamp
+* released, latch tail on, both outputs of the preamp, X1, X2, O1 and O2 held by sources.
+* The sources on X1 and X2 then carry the currents of the latch's input pair and trim
+* fingers, whose difference the latch integrates. These cases are static, so the phases
+* keep their loads.
+vzhigh zhigh 0 {vdd}
+vzhp zhp 0 0.775
+vztp ztp 0 0.775
+xpz vdda 0 zhp ztp trpp trmp vbn vbp 0 zhigh zhigh 0 0 0 0 0 qpz nelta_slice_p
+vzph xpz.outh 0 0.35 ac 1
+vzpt xpz.outt 0 0.35
+vzpx1 xpz.x1 0 0.3
+vzpx2 xpz.x2 0 0.3
+vzpo1 xpz.o1 0 0
+vzpo2 xpz.o2 0 0
+hzp1 zp1 0 vzpx1 1k
+hzp2 zp2 0 vzpx2 1k
+vzhn zhn 0 0.8
+vztn ztn 0 0.8
+xnz vdda 0 zhn ztn trpn trmn vbn vbp 0 zhigh zhigh 0 0 0 0 0 qnz nelta_slice_n
+vznh xnz.outh 0 1.5 ac 1
+vznt xnz.outt 0 1.5
+vznx1 xnz.x1 0 {vdd - 0.3}
+vznx2 xnz.x2 0 {vdd - 0.3}
+vzno1 xnz.o1 0 {vdd}
+vzno2 xnz.o2 0 {vdd}
+hzn1 zn1 0 vznx1 1k
+hzn2 zn2 0 vznx2 1k
+
 * LOAD COPIES AND THERMOMETER
 * The kit's res_high_po is silent in ngspice, so the thermal noise of the preamp
 * loads is added by hand from these copies and the circuit temperature.
@@ -180,6 +212,19 @@ if tstartb < tstart
   let tstart = tstartb
 end
 
+* LATCH INTEGRATION TIME
+* From the latch clock to the O nodes' common mode one threshold (about 0.45 V) from
+* their reset level, where the cross-coupled pair takes over.
+let ocm = (v(xpu.o1) + v(xpu.o2)) / 2
+let tint_p = vecmin(time + (late + (time lt tlb) + (ocm lt 0.45))) - tlb
+let ocm = (v(xnu.o1) + v(xnu.o2)) / 2
+let tint_n = vecmin(time + (late + (time lt tl) + (ocm gt (vdda[0] - 0.45)))) - tl
+let tint_p_ps = tint_p * 1e12
+let tint_n_ps = tint_n * 1e12
+echo "latch integration $&tint_p_ps ps in the PMOS slice, $&tint_n_ps ps in the NMOS slice"
+set tint_p = "$&tint_p"
+set tint_n = "$&tint_n"
+
 * TAIL HEADROOM
 * mean over the amplifying phase, after reset release and before the latch clock
 let amplify = (time gt 6.5n) * (time lt tstart)
@@ -231,6 +276,12 @@ let fourkt = 4 * 1.380649e-23 * (v(celsius) + 273.15)
 set loadp = "$&loadp"
 set loadn = "$&loadn"
 set fourkt = "$&fourkt"
+let level = (v(xpu.outh) + v(xpu.outt)) / 2
+alter vzph dc = level
+alter vzpt dc = level
+let level = (v(xnu.outh) + v(xnu.outt)) / 2
+alter vznh dc = level
+alter vznt dc = level
 
 noise v(xpu.outh, xpu.outt) vhpu dec 20 1k 100g
 setplot previous
@@ -239,6 +290,8 @@ let ndevice = mean(onoise_spectrum^2 * frequency) * length(frequency) * ln(10) /
 let nload = 2 * $fourkt * $loadp * mean((gain / gain[0])^2 * frequency) * length(frequency) * ln(10) / 20
 let noise_p = 1e6 * sqrt(ndevice + nload) / gain[0]
 set noise_p = "$&noise_p"
+let gain0 = gain[0]
+set gain_p = "$&gain0"
 
 noise v(xnu.outh, xnu.outt) vhnu dec 20 1k 100g
 setplot previous
@@ -247,8 +300,35 @@ let ndevice = mean(onoise_spectrum^2 * frequency) * length(frequency) * ln(10) /
 let nload = 2 * $fourkt * $loadn * mean((gain / gain[0])^2 * frequency) * length(frequency) * ln(10) / 20
 let noise_n = 1e6 * sqrt(ndevice + nload) / gain[0]
 set noise_n = "$&noise_n"
+let gain0 = gain[0]
+set gain_n = "$&gain0"
 
-echo "input noise $noise_p uV rms in the PMOS slice, $noise_n uV rms in the NMOS slice"
+* LATCH NOISE
+* The difference of the X currents is referred to the latch input, and the latch
+* integrates it for tint, a noise bandwidth of 1 / (2 tint). The DC gain of the
+* preamp then refers it to H. The preamp has not settled at the latch edge, so
+* its gain there is lower and this part reads low by that ratio.
+noise v(zp1, zp2) vzph dec 20 1k 100g
+setplot previous
+let band = frequency lt (0.5 / $tint_p)
+let nlatch = mean(inoise_spectrum^2 * frequency * band) * length(frequency) * ln(10) / 20
+let latch_p = 1e6 * sqrt(nlatch) / $gain_p
+set latch_p = "$&latch_p"
+
+noise v(zn1, zn2) vznh dec 20 1k 100g
+setplot previous
+let band = frequency lt (0.5 / $tint_n)
+let nlatch = mean(inoise_spectrum^2 * frequency * band) * length(frequency) * ln(10) / 20
+let latch_n = 1e6 * sqrt(nlatch) / $gain_n
+set latch_n = "$&latch_n"
+
+echo "latch input pair and fingers $latch_p uV rms in the PMOS slice, $latch_n uV rms in the NMOS slice, referred to H"
+let noise_p = sqrt($noise_p^2 + $latch_p^2)
+let noise_n = sqrt($noise_n^2 + $latch_n^2)
+set noise_p = "$&noise_p"
+set noise_n = "$&noise_n"
+
+echo "input noise with the latch $noise_p uV rms in the PMOS slice, $noise_n uV rms in the NMOS slice"
 let noise_uv_rms = $noise_p
 if $noise_n > $noise_p
   let noise_uv_rms = $noise_n

@@ -14,22 +14,147 @@ VCLK clk_source 0 pulse(0 {vdd} 2.45n 100p 100p 2.4n 5n)
 Rclk clk_source clk 50
 
 * FUSES
-* Every slice at trim code 0 (sign 0, magnitude 0).
-VFUSE fuse_low 0 0
+* Slice k takes code{k}, sign and magnitude on TRIM[4k-1:4k-4]. A deck sets the codes after this file.
+.param code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0 code8=0 code9=0 code10=0 code11=0
++ code12=0 code13=0 code14=0 code15=0 code16=0 code17=0 code18=0 code19=0 code20=0 code21=0 code22=0
++ code23=0 code24=0 code25=0 code26=0 code27=0 code28=0 code29=0 code30=0 code31=0
+Vtrim1_3 trim_3 0 {vdd*(code1 > 0)}
+Vtrim1_2 trim_2 0 {vdd*floor(abs(code1)/4)}
+Vtrim1_1 trim_1 0 {vdd*(floor(abs(code1)/2) - 2*floor(abs(code1)/4))}
+Vtrim1_0 trim_0 0 {vdd*(abs(code1) - 2*floor(abs(code1)/2))}
+Vtrim2_3 trim_7 0 {vdd*(code2 > 0)}
+Vtrim2_2 trim_6 0 {vdd*floor(abs(code2)/4)}
+Vtrim2_1 trim_5 0 {vdd*(floor(abs(code2)/2) - 2*floor(abs(code2)/4))}
+Vtrim2_0 trim_4 0 {vdd*(abs(code2) - 2*floor(abs(code2)/2))}
+Vtrim3_3 trim_11 0 {vdd*(code3 > 0)}
+Vtrim3_2 trim_10 0 {vdd*floor(abs(code3)/4)}
+Vtrim3_1 trim_9 0 {vdd*(floor(abs(code3)/2) - 2*floor(abs(code3)/4))}
+Vtrim3_0 trim_8 0 {vdd*(abs(code3) - 2*floor(abs(code3)/2))}
+Vtrim4_3 trim_15 0 {vdd*(code4 > 0)}
+Vtrim4_2 trim_14 0 {vdd*floor(abs(code4)/4)}
+Vtrim4_1 trim_13 0 {vdd*(floor(abs(code4)/2) - 2*floor(abs(code4)/4))}
+Vtrim4_0 trim_12 0 {vdd*(abs(code4) - 2*floor(abs(code4)/2))}
+Vtrim5_3 trim_19 0 {vdd*(code5 > 0)}
+Vtrim5_2 trim_18 0 {vdd*floor(abs(code5)/4)}
+Vtrim5_1 trim_17 0 {vdd*(floor(abs(code5)/2) - 2*floor(abs(code5)/4))}
+Vtrim5_0 trim_16 0 {vdd*(abs(code5) - 2*floor(abs(code5)/2))}
+Vtrim6_3 trim_23 0 {vdd*(code6 > 0)}
+Vtrim6_2 trim_22 0 {vdd*floor(abs(code6)/4)}
+Vtrim6_1 trim_21 0 {vdd*(floor(abs(code6)/2) - 2*floor(abs(code6)/4))}
+Vtrim6_0 trim_20 0 {vdd*(abs(code6) - 2*floor(abs(code6)/2))}
+Vtrim7_3 trim_27 0 {vdd*(code7 > 0)}
+Vtrim7_2 trim_26 0 {vdd*floor(abs(code7)/4)}
+Vtrim7_1 trim_25 0 {vdd*(floor(abs(code7)/2) - 2*floor(abs(code7)/4))}
+Vtrim7_0 trim_24 0 {vdd*(abs(code7) - 2*floor(abs(code7)/2))}
+Vtrim8_3 trim_31 0 {vdd*(code8 > 0)}
+Vtrim8_2 trim_30 0 {vdd*floor(abs(code8)/4)}
+Vtrim8_1 trim_29 0 {vdd*(floor(abs(code8)/2) - 2*floor(abs(code8)/4))}
+Vtrim8_0 trim_28 0 {vdd*(abs(code8) - 2*floor(abs(code8)/2))}
+Vtrim9_3 trim_35 0 {vdd*(code9 > 0)}
+Vtrim9_2 trim_34 0 {vdd*floor(abs(code9)/4)}
+Vtrim9_1 trim_33 0 {vdd*(floor(abs(code9)/2) - 2*floor(abs(code9)/4))}
+Vtrim9_0 trim_32 0 {vdd*(abs(code9) - 2*floor(abs(code9)/2))}
+Vtrim10_3 trim_39 0 {vdd*(code10 > 0)}
+Vtrim10_2 trim_38 0 {vdd*floor(abs(code10)/4)}
+Vtrim10_1 trim_37 0 {vdd*(floor(abs(code10)/2) - 2*floor(abs(code10)/4))}
+Vtrim10_0 trim_36 0 {vdd*(abs(code10) - 2*floor(abs(code10)/2))}
+Vtrim11_3 trim_43 0 {vdd*(code11 > 0)}
+Vtrim11_2 trim_42 0 {vdd*floor(abs(code11)/4)}
+Vtrim11_1 trim_41 0 {vdd*(floor(abs(code11)/2) - 2*floor(abs(code11)/4))}
+Vtrim11_0 trim_40 0 {vdd*(abs(code11) - 2*floor(abs(code11)/2))}
+Vtrim12_3 trim_47 0 {vdd*(code12 > 0)}
+Vtrim12_2 trim_46 0 {vdd*floor(abs(code12)/4)}
+Vtrim12_1 trim_45 0 {vdd*(floor(abs(code12)/2) - 2*floor(abs(code12)/4))}
+Vtrim12_0 trim_44 0 {vdd*(abs(code12) - 2*floor(abs(code12)/2))}
+Vtrim13_3 trim_51 0 {vdd*(code13 > 0)}
+Vtrim13_2 trim_50 0 {vdd*floor(abs(code13)/4)}
+Vtrim13_1 trim_49 0 {vdd*(floor(abs(code13)/2) - 2*floor(abs(code13)/4))}
+Vtrim13_0 trim_48 0 {vdd*(abs(code13) - 2*floor(abs(code13)/2))}
+Vtrim14_3 trim_55 0 {vdd*(code14 > 0)}
+Vtrim14_2 trim_54 0 {vdd*floor(abs(code14)/4)}
+Vtrim14_1 trim_53 0 {vdd*(floor(abs(code14)/2) - 2*floor(abs(code14)/4))}
+Vtrim14_0 trim_52 0 {vdd*(abs(code14) - 2*floor(abs(code14)/2))}
+Vtrim15_3 trim_59 0 {vdd*(code15 > 0)}
+Vtrim15_2 trim_58 0 {vdd*floor(abs(code15)/4)}
+Vtrim15_1 trim_57 0 {vdd*(floor(abs(code15)/2) - 2*floor(abs(code15)/4))}
+Vtrim15_0 trim_56 0 {vdd*(abs(code15) - 2*floor(abs(code15)/2))}
+Vtrim16_3 trim_63 0 {vdd*(code16 > 0)}
+Vtrim16_2 trim_62 0 {vdd*floor(abs(code16)/4)}
+Vtrim16_1 trim_61 0 {vdd*(floor(abs(code16)/2) - 2*floor(abs(code16)/4))}
+Vtrim16_0 trim_60 0 {vdd*(abs(code16) - 2*floor(abs(code16)/2))}
+Vtrim17_3 trim_67 0 {vdd*(code17 > 0)}
+Vtrim17_2 trim_66 0 {vdd*floor(abs(code17)/4)}
+Vtrim17_1 trim_65 0 {vdd*(floor(abs(code17)/2) - 2*floor(abs(code17)/4))}
+Vtrim17_0 trim_64 0 {vdd*(abs(code17) - 2*floor(abs(code17)/2))}
+Vtrim18_3 trim_71 0 {vdd*(code18 > 0)}
+Vtrim18_2 trim_70 0 {vdd*floor(abs(code18)/4)}
+Vtrim18_1 trim_69 0 {vdd*(floor(abs(code18)/2) - 2*floor(abs(code18)/4))}
+Vtrim18_0 trim_68 0 {vdd*(abs(code18) - 2*floor(abs(code18)/2))}
+Vtrim19_3 trim_75 0 {vdd*(code19 > 0)}
+Vtrim19_2 trim_74 0 {vdd*floor(abs(code19)/4)}
+Vtrim19_1 trim_73 0 {vdd*(floor(abs(code19)/2) - 2*floor(abs(code19)/4))}
+Vtrim19_0 trim_72 0 {vdd*(abs(code19) - 2*floor(abs(code19)/2))}
+Vtrim20_3 trim_79 0 {vdd*(code20 > 0)}
+Vtrim20_2 trim_78 0 {vdd*floor(abs(code20)/4)}
+Vtrim20_1 trim_77 0 {vdd*(floor(abs(code20)/2) - 2*floor(abs(code20)/4))}
+Vtrim20_0 trim_76 0 {vdd*(abs(code20) - 2*floor(abs(code20)/2))}
+Vtrim21_3 trim_83 0 {vdd*(code21 > 0)}
+Vtrim21_2 trim_82 0 {vdd*floor(abs(code21)/4)}
+Vtrim21_1 trim_81 0 {vdd*(floor(abs(code21)/2) - 2*floor(abs(code21)/4))}
+Vtrim21_0 trim_80 0 {vdd*(abs(code21) - 2*floor(abs(code21)/2))}
+Vtrim22_3 trim_87 0 {vdd*(code22 > 0)}
+Vtrim22_2 trim_86 0 {vdd*floor(abs(code22)/4)}
+Vtrim22_1 trim_85 0 {vdd*(floor(abs(code22)/2) - 2*floor(abs(code22)/4))}
+Vtrim22_0 trim_84 0 {vdd*(abs(code22) - 2*floor(abs(code22)/2))}
+Vtrim23_3 trim_91 0 {vdd*(code23 > 0)}
+Vtrim23_2 trim_90 0 {vdd*floor(abs(code23)/4)}
+Vtrim23_1 trim_89 0 {vdd*(floor(abs(code23)/2) - 2*floor(abs(code23)/4))}
+Vtrim23_0 trim_88 0 {vdd*(abs(code23) - 2*floor(abs(code23)/2))}
+Vtrim24_3 trim_95 0 {vdd*(code24 > 0)}
+Vtrim24_2 trim_94 0 {vdd*floor(abs(code24)/4)}
+Vtrim24_1 trim_93 0 {vdd*(floor(abs(code24)/2) - 2*floor(abs(code24)/4))}
+Vtrim24_0 trim_92 0 {vdd*(abs(code24) - 2*floor(abs(code24)/2))}
+Vtrim25_3 trim_99 0 {vdd*(code25 > 0)}
+Vtrim25_2 trim_98 0 {vdd*floor(abs(code25)/4)}
+Vtrim25_1 trim_97 0 {vdd*(floor(abs(code25)/2) - 2*floor(abs(code25)/4))}
+Vtrim25_0 trim_96 0 {vdd*(abs(code25) - 2*floor(abs(code25)/2))}
+Vtrim26_3 trim_103 0 {vdd*(code26 > 0)}
+Vtrim26_2 trim_102 0 {vdd*floor(abs(code26)/4)}
+Vtrim26_1 trim_101 0 {vdd*(floor(abs(code26)/2) - 2*floor(abs(code26)/4))}
+Vtrim26_0 trim_100 0 {vdd*(abs(code26) - 2*floor(abs(code26)/2))}
+Vtrim27_3 trim_107 0 {vdd*(code27 > 0)}
+Vtrim27_2 trim_106 0 {vdd*floor(abs(code27)/4)}
+Vtrim27_1 trim_105 0 {vdd*(floor(abs(code27)/2) - 2*floor(abs(code27)/4))}
+Vtrim27_0 trim_104 0 {vdd*(abs(code27) - 2*floor(abs(code27)/2))}
+Vtrim28_3 trim_111 0 {vdd*(code28 > 0)}
+Vtrim28_2 trim_110 0 {vdd*floor(abs(code28)/4)}
+Vtrim28_1 trim_109 0 {vdd*(floor(abs(code28)/2) - 2*floor(abs(code28)/4))}
+Vtrim28_0 trim_108 0 {vdd*(abs(code28) - 2*floor(abs(code28)/2))}
+Vtrim29_3 trim_115 0 {vdd*(code29 > 0)}
+Vtrim29_2 trim_114 0 {vdd*floor(abs(code29)/4)}
+Vtrim29_1 trim_113 0 {vdd*(floor(abs(code29)/2) - 2*floor(abs(code29)/4))}
+Vtrim29_0 trim_112 0 {vdd*(abs(code29) - 2*floor(abs(code29)/2))}
+Vtrim30_3 trim_119 0 {vdd*(code30 > 0)}
+Vtrim30_2 trim_118 0 {vdd*floor(abs(code30)/4)}
+Vtrim30_1 trim_117 0 {vdd*(floor(abs(code30)/2) - 2*floor(abs(code30)/4))}
+Vtrim30_0 trim_116 0 {vdd*(abs(code30) - 2*floor(abs(code30)/2))}
+Vtrim31_3 trim_123 0 {vdd*(code31 > 0)}
+Vtrim31_2 trim_122 0 {vdd*floor(abs(code31)/4)}
+Vtrim31_1 trim_121 0 {vdd*(floor(abs(code31)/2) - 2*floor(abs(code31)/4))}
+Vtrim31_0 trim_120 0 {vdd*(abs(code31) - 2*floor(abs(code31)/2))}
 
 * CONVERTER
-Xcore vdda 0 vin vrefp vrefn clk
-+ fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low
-+ fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low
-+ fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low
-+ fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low
-+ fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low
-+ fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low
-+ fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low
-+ fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low
-+ fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low
-+ fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low fuse_low
-+ fuse_low fuse_low fuse_low fuse_low
+Xcore vdda 0 vin vrefp vrefn clk trim_0 trim_1 trim_2 trim_3 trim_4 trim_5 trim_6 trim_7 trim_8
++ trim_9 trim_10 trim_11 trim_12 trim_13 trim_14 trim_15 trim_16 trim_17 trim_18 trim_19 trim_20
++ trim_21 trim_22 trim_23 trim_24 trim_25 trim_26 trim_27 trim_28 trim_29 trim_30 trim_31 trim_32
++ trim_33 trim_34 trim_35 trim_36 trim_37 trim_38 trim_39 trim_40 trim_41 trim_42 trim_43 trim_44
++ trim_45 trim_46 trim_47 trim_48 trim_49 trim_50 trim_51 trim_52 trim_53 trim_54 trim_55 trim_56
++ trim_57 trim_58 trim_59 trim_60 trim_61 trim_62 trim_63 trim_64 trim_65 trim_66 trim_67 trim_68
++ trim_69 trim_70 trim_71 trim_72 trim_73 trim_74 trim_75 trim_76 trim_77 trim_78 trim_79 trim_80
++ trim_81 trim_82 trim_83 trim_84 trim_85 trim_86 trim_87 trim_88 trim_89 trim_90 trim_91 trim_92
++ trim_93 trim_94 trim_95 trim_96 trim_97 trim_98 trim_99 trim_100 trim_101 trim_102 trim_103
++ trim_104 trim_105 trim_106 trim_107 trim_108 trim_109 trim_110 trim_111 trim_112 trim_113 trim_114
++ trim_115 trim_116 trim_117 trim_118 trim_119 trim_120 trim_121 trim_122 trim_123
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + nelta_core
 
@@ -67,28 +192,6 @@ Ct29 t29 0 10f
 Ct30 t30 0 10f
 Ct31 t31 0 10f
 
-* ENCODER
-* The RTL runs in Icarus through d_cosim. Bridges switch at mid-supply with 10 ps of delay,
-* because the XSPICE default of 1 ns would be a fifth of the cycle.
-VRST rst_source 0 pwl(0 0 12n 0 12.1n {vdd})
-Rrst rst_source rst_n 50
-Crst rst_n 0 5f
-Aanalog [clk rst_n t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1]
-+ [clk_d rst_n_d t31_d t30_d t29_d t28_d t27_d t26_d t25_d t24_d t23_d t22_d t21_d t20_d t19_d t18_d t17_d t16_d
-+ t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d] to_logic
-.model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
-Aencoder [clk_d rst_n_d t31_d t30_d t29_d t28_d t27_d t26_d t25_d t24_d t23_d t22_d t21_d t20_d t19_d t18_d t17_d
-+ t16_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d]
-+ [d4_d d3_d d2_d d1_d d0_d] null encoder
-.model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nelta_encoder.vvp"] delay=10p
-Aoutput [d4_d d3_d d2_d d1_d d0_d] [d4 d3 d2 d1 d0] to_analog
-.model to_analog dac_bridge out_low=0 out_high=1.8 t_rise=50p t_fall=50p
-Rd0 d0 0 100k
-Rd1 d1 0 100k
-Rd2 d2 0 100k
-Rd3 d3 0 100k
-Rd4 d4 0 100k
-
 * OPERATING POINT
 * Without these nodesets the operating point took over 3000 Newton iterations and left
 * the SR latches at mid-supply. Values are taken from the first cut's operating point with CLK low.
@@ -104,18 +207,3 @@ Rd4 d4 0 100k
 .nodeset v(t21)=0 v(xcore.xslice21.qb)=1.8 v(t22)=0 v(xcore.xslice22.qb)=1.8 v(t23)=0 v(xcore.xslice23.qb)=1.8 v(t24)=0 v(xcore.xslice24.qb)=1.8
 .nodeset v(t25)=0 v(xcore.xslice25.qb)=1.8 v(t26)=0 v(xcore.xslice26.qb)=1.8 v(t27)=0 v(xcore.xslice27.qb)=1.8 v(t28)=0 v(xcore.xslice28.qb)=1.8
 .nodeset v(t29)=0 v(xcore.xslice29.qb)=1.8 v(t30)=0 v(xcore.xslice30.qb)=1.8 v(t31)=0 v(xcore.xslice31.qb)=1.8
-
-* RUN
-* 4 edges of settling and reset, 128 samples, one more edge for the last code.
-.control
-set num_threads=1
-option klu
-save v(source) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) vdda#branch vrefp#branch vrefn#branch v(vdda) v(vrefp_source) v(vrefn_source)
-tran 20p 670n 0 100p
-wrdata converter.txt v(source) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4)
-
-* ANALOG POWER
-* Supply and both references, over the 128 sampling periods of the record.
-let analog_power = -1000*(v(vdda)*i(vdda) + v(vrefp_source)*i(vrefp) + v(vrefn_source)*i(vrefn))
-meas tran analog_power_mw avg analog_power from=22.5n to=662.5n
-.endc

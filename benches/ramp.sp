@@ -1,5 +1,6 @@
 NELTA converter on a 128-sample ramp
 .include converter.inc
+.include record.inc
 
 * INPUT
 * Four samples in each code, at 1/8, 3/8, 5/8 and 7/8 of the LSB: 6.25 mV a period, the first

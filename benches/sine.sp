@@ -1,5 +1,6 @@
 NELTA converter on a 96.875 MHz full-scale sine, 128 samples
 .include converter.inc
+.include record.inc
 
 * INPUT
 * 62 cycles in 128 samples. The phase comes from python3 -m nelta.stimulus --first 22.5e-9

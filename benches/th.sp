@@ -5,48 +5,9 @@ nelta_th track-and-hold bench
 .include ../spice/nelta_ladder.spice
 
 * PREAMP FRONT ENDS
-* Copies of the slices' preamp, reset switch and output wires, device for device, to be kept in step with
-* spice/nelta_slice_p.spice and spice/nelta_slice_n.spice. The StrongARM input pair stays only as gate load, held
-* in its evaluation state.
-.subckt th_load_p vdda vssa h tap vbp phi_r
-XT1 cs vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT2 cs vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT3 cs vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT4 cs vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT5 cs vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT6 cs vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XI1 outh h cs cs sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XI2 outt tap cs cs sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XD1 outt h outt cs sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XD2 outh tap outh cs sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XR1 outh vssa vssa sky130_fd_pr__res_high_po W=0.69 L=23
-XR2 outt vssa vssa sky130_fd_pr__res_high_po W=0.69 L=23
-C1 outh vssa 2f $ wire estimate
-C2 outt vssa 2f $ wire estimate
-XS1 outh phi_r outt vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL1 vdda outh vdda vdda sky130_fd_pr__pfet_01v8 W=8.8 L=0.3 ad=2.55 as=2.55 pd=18.2 ps=18.2
-XL2 vdda outt vdda vdda sky130_fd_pr__pfet_01v8 W=8.8 L=0.3 ad=2.55 as=2.55 pd=18.2 ps=18.2
-.ends th_load_p
-
-.subckt th_load_n vdda vssa h tap vbn phi_rb
-XT1 cs vbn vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT2 cs vbn vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT3 cs vbn vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT4 cs vbn vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT5 cs vbn vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT6 cs vbn vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XI1 outh h cs vssa sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XI2 outt tap cs vssa sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XD1 outt h outt vssa sky130_fd_pr__nfet_01v8_lvt W=3 L=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XD2 outh tap outh vssa sky130_fd_pr__nfet_01v8_lvt W=3 L=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XR1 vdda outh vssa sky130_fd_pr__res_high_po W=0.69 L=12.5
-XR2 vdda outt vssa sky130_fd_pr__res_high_po W=0.69 L=12.5
-C1 outh vssa 2f $ wire estimate
-C2 outt vssa 2f $ wire estimate
-XS1 outh phi_rb outt vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XL1 vssa outt vssa vssa sky130_fd_pr__nfet_01v8 W=4.6 L=0.3 ad=1.33 as=1.33 pd=9.78 ps=9.78
-XL2 vssa outh vssa vssa sky130_fd_pr__nfet_01v8 W=4.6 L=0.3 ad=1.33 as=1.33 pd=9.78 ps=9.78
-.ends th_load_n
+* th_load_p and th_load_n hold the slices' own tail, pair, dummies, loads, reset and latch
+* input pair, taken from the slice netlists by scripts/make_th_load.py.
+.include th_load.inc
 
 * SUPPLY
 * The T/H takes its supply through its own 0 V source, so power_mw is its own.
@@ -69,15 +30,18 @@ Rsource src vin 50
 Vclk clk_source 0 PULSE(0 {vdd} 4.95n 100p 100p 2.4n 5n)
 Rclk clk_source clk 50
 Xclkgen vdda 0 clk phi_b phi_t phi_r phi_rb phi_l phi_lb nelta_clkgen
-Cphi_r phi_r 0 100f $ wire estimate
-Cphi_rb phi_rb 0 100f $ wire estimate
-* The latch clocks are loaded as in the clock generator bench, because their return times set when the resets close again.
-Cphi_l phi_l 0 340f
-Cphi_lb phi_lb 0 325f
+* The reset phases carry 100 fF of wire and the rails of the drawn slices (16 fF in each
+* slice of the phase's own type, 10 fF in the others); the front ends add their gates. The
+* latch clocks are loaded as in the clock generator bench, because their return times set
+* when the resets close again.
+Cphi_r phi_r 0 500f
+Cphi_rb phi_rb 0 506f
+Cphi_l phi_l 0 922f
+Cphi_lb phi_lb 0 918f
 
 * DEVICE UNDER TEST
 Xth vdda_th 0 vin h phi_b phi_t nelta_th
-Ch h 0 60f $ wire estimate
+Ch h 0 430f $ 60 fF along the array and about 12 fF inside each drawn slice (extraction)
 
 * BIAS AND TAPS
 Xbias vdda 0 vbn vbp nelta_bias

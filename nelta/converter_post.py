@@ -6,34 +6,31 @@ from pathlib import Path
 
 import numpy as np
 
-from . import BITS, RecordError
+from . import LEVELS, RecordError
 from .codes import code_errors, fit_aperture, max_error_lsb, missing_codes
+from .encoder_replay import replay
 from .records import read_wrdata, rising_crossings, value_at
 from .spectrum import sndr_db
 
 
-def converter_codes(time, clock, bits, skip, count):
-    """Sampling edges and output codes.
+def capture_words(time, clock, lines, skip, count):
+    """Sampling edges, and T1 to T31 as the encoder's register rank sees them at the edge after each.
 
-    Sample k is taken at rising edge skip + k; its code is D half a period after the next
-    rising edge, the fixed latency of one cycle."""
+    Sample k is taken at rising edge skip + k and captured at edge skip + k + 1, the fixed
+    latency of one cycle. A line counts as high above half the clock's swing."""
     high = clock.max()
     edges = rising_crossings(time, clock, high / 2)
     if edges.size < skip + count + 1:
         raise RecordError(f"the record holds {edges.size} rising clock edges, not {skip + count + 1}")
-    period = float(np.median(np.diff(edges)))
     sampling = edges[skip:skip + count]
-    reading = edges[skip + 1:skip + count + 1] + period / 2
-    if reading[-1] > time[-1]:
-        raise RecordError("the record ends before the last code can be read")
-    codes = np.zeros(count, dtype=int)
-    for weight, wave in enumerate(bits):
-        codes += (value_at(time, wave, reading) > high / 2).astype(int) << weight
-    return sampling, codes
+    capture = edges[skip + 1:skip + count + 1]
+    words = np.column_stack([value_at(time, line, capture) > high / 2 for line in lines])
+    return sampling, capture, words
 
 
-def measure(time, source, clock, bits, skip, count, cycles=None):
-    sampling, codes = converter_codes(time, clock, bits, skip, count)
+def measure(time, source, clock, lines, skip, count, cycles=None):
+    sampling, _, words = capture_words(time, clock, lines, skip, count)
+    codes = replay(words)
 
     def voltage(instants):
         return value_at(time, source, instants)
@@ -53,14 +50,14 @@ def measure(time, source, clock, bits, skip, count, cycles=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nelta.converter_post")
-    parser.add_argument("record", help="wrdata file with v(source), v(clk) and D[0] to D[4]")
+    parser.add_argument("record", help="wrdata file with v(source), v(clk) and T1 to T31")
     parser.add_argument("--skip", type=int, required=True, help="rising clock edges before the first sample")
     parser.add_argument("--count", type=int, default=128)
     parser.add_argument("--cycles", type=int, help="input cycles in the record, for SNDR")
     options = parser.parse_args(argv)
     try:
-        time, (source, clock, *bits) = read_wrdata(options.record, 2 + BITS)
-        figures, codes, volts = measure(time, source, clock, bits, options.skip, options.count, options.cycles)
+        time, (source, clock, *lines) = read_wrdata(options.record, 1 + LEVELS)
+        figures, codes, volts = measure(time, source, clock, lines, options.skip, options.count, options.cycles)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -27,11 +27,11 @@ def core():
     lines += continued([".subckt nelta_core VDDA VSSA VIN VREFP VREFN CLK", *trim, *thermometer])
 
     lines += ["", "* CLOCK PHASES", "Xclkgen VDDA VSSA CLK PHI_B PHI_T PHI_R PHI_RB PHI_L PHI_LB nelta_clkgen"]
-    lines += [f"C{phase.lower()} {phase} VSSA 100f $ wire estimate, 31 slices at about 20 um pitch"
+    lines += [f"C{phase.lower()} {phase} VSSA 100f $ wire estimate, clock generator to the slice array"
               for phase in ("PHI_R", "PHI_RB", "PHI_L", "PHI_LB")]
 
     lines += ["", "* TRACK AND HOLD", "Xth VDDA VSSA VIN H PHI_B PHI_T nelta_th",
-              "Ch H VSSA 60f $ wire estimate, held line along the slice array"]
+              "Ch H VSSA 60f $ wire estimate, T/H to the slice array"]
 
     lines += ["", "* REFERENCES AND BIAS"]
     lines += continued(["Xladder VREFP VREFN VSSA", *taps, "nelta_ladder"])

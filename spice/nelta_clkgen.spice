@@ -43,24 +43,24 @@ Xp_rel3 reln tlo VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd
 * PHI_R: PMOS-SLICE RESET
 * High while reln is high, set again only once PHI_LB has returned high.
 * The NAND's pull-down is weak, so PHI_R returns high well after PHI_LB, while its pull-up gives a fast release.
-Xn_ra1 ra reln nra VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xn_ra2 nra PHI_LB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xp_ra1 ra reln VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout of two into the driver
-Xp_ra2 ra PHI_LB VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xn_r2 PHI_R ra VSSA VSSA sky130_fd_pr__nfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ drives the 15 PMOS-slice reset switches
-Xp_r2 PHI_R ra VDDA VDDA sky130_fd_pr__pfet_01v8 W=14 L=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xn_ra1 ra reln nra VSSA sky130_fd_pr__nfet_01v8 W=1.2 L=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xn_ra2 nra PHI_LB VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.2 L=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xp_ra1 ra reln VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fanout of two into the driver
+Xp_ra2 ra PHI_LB VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xn_r2 PHI_R ra VSSA VSSA sky130_fd_pr__nfet_01v8 W=18 L=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ drives the 31 drawn slices, about 0.5 pF with rails
+Xp_r2 PHI_R ra VDDA VDDA sky130_fd_pr__pfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * PHI_RB: NMOS-SLICE RESET
 * Low while reln is high, set again only once PHI_L has returned low (lb high).
 * Skewed as the PHI_R NAND.
-Xn_rb1 rb reln nrb VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xn_rb2 nrb lb VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xn_rb1 rb reln nrb VSSA sky130_fd_pr__nfet_01v8 W=1.0 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xn_rb2 nrb lb VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.0 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp_rb1 rb reln VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xp_rb2 rb lb VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xn_rb3 rbb rb VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout of two toward the driver
-Xp_rb3 rbb rb VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xn_rb5 PHI_RB rbb VSSA VSSA sky130_fd_pr__nfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ drives the 16 NMOS-slice reset switches
-Xp_rb5 PHI_RB rbb VDDA VDDA sky130_fd_pr__pfet_01v8 W=14 L=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xn_rb3 rbb rb VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fanout of two toward the driver
+Xp_rb3 rbb rb VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xn_rb5 PHI_RB rbb VSSA VSSA sky130_fd_pr__nfet_01v8 W=18 L=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ drives the 31 drawn slices, about 0.5 pF with rails
+Xp_rb5 PHI_RB rbb VDDA VDDA sky130_fd_pr__pfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * LATCH DELAY
 * The rising edge charges a MOS gate capacitor through res_high_po, the same
@@ -76,23 +76,23 @@ Xn_d2 d2 d1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 Xp_d2 d2 d1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHI_L: NMOS LATCH CLOCK
-Xn_l1 la ckb VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR, fast falling edge at CLK fall
-Xn_l2 la d1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xp_l1 pla ckb VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xp_l2 la d1 pla VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xn_l3 lb la VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout of four toward 340 fF
-Xp_l3 lb la VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xn_l4 PHI_L lb VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 16 latch tails
-Xp_l4 PHI_L lb VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xn_l1 la ckb VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NOR, fast falling edge at CLK fall
+Xn_l2 la d1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xp_l1 pla ckb VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xp_l2 la d1 pla VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xn_l3 lb la VSSA VSSA sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout of about three toward 0.9 pF
+Xp_l3 lb la VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xn_l4 PHI_L lb VSSA VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drives the 31 drawn slices, about 0.9 pF with rails
+Xp_l4 PHI_L lb VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * PHI_LB: PMOS LATCH CLOCK
-Xn_lb1 lc CLK nlc VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND, series pair
-Xn_lb2 nlc d2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xp_lb1 lc CLK VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xp_lb2 lc d2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xn_lb3 ld lc VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout of four toward 325 fF
-Xp_lb3 ld lc VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xn_lb4 PHI_LB ld VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 15 latch tails
-Xp_lb4 PHI_LB ld VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xn_lb1 lc CLK nlc VSSA sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ NAND, series pair
+Xn_lb2 nlc d2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+Xp_lb1 lc CLK VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xp_lb2 lc d2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xn_lb3 ld lc VSSA VSSA sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout of about three toward 0.9 pF
+Xp_lb3 ld lc VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xn_lb4 PHI_LB ld VSSA VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drives the 31 drawn slices, about 0.9 pF with rails
+Xp_lb4 PHI_LB ld VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 .ends nelta_clkgen

@@ -23,15 +23,13 @@ XD2 OUTH TAP OUTH VSSA sky130_fd_pr__nfet_01v8_lvt W=3 L=0.18 ad=0.87 as=0.87 pd
 * PREAMP LOADS
 XR1 VDDA OUTH VSSA sky130_fd_pr__res_high_po W=0.69 L=12.5 $ 6.6 kohm, outputs 0.2 V below VDDA, gain about 3.3
 XR2 VDDA OUTT VSSA sky130_fd_pr__res_high_po W=0.69 L=12.5 $ as XR1
-C1 OUTH VSSA 2f $ wire estimate
-C2 OUTT VSSA 2f $ wire estimate
 
 * PREAMP RESET
 XS1 OUTH PHI_RB OUTT VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small, its channel charge lifts both outputs at release
 
 * STRONGARM
 XL0 TL PHI_L VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clocked tail
-XL1 X1 OUTT TL VSSA sky130_fd_pr__nfet_01v8 W=4.6 L=0.3 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ L=0.3 for offset, width sets the finger ratio 0.61 / 4.6
+XL1 X1 OUTT TL VSSA sky130_fd_pr__nfet_01v8 W=4.6 L=0.3 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ L=0.3 for offset, the trim fingers are sized against its width
 XL2 X2 OUTH TL VSSA sky130_fd_pr__nfet_01v8 W=4.6 L=0.3 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ as XL1
 XL3 O1 O2 X1 VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
 XL4 O2 O1 X2 VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XL3
@@ -43,24 +41,34 @@ XL9 X1 PHI_L VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 p
 XL10 X2 PHI_L VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ reset
 
 * TRIM FINGERS
-* 1, 2 and 4 units a side, input device type and L
-XF1A X1 G1A TL VSSA sky130_fd_pr__nfet_01v8 W=0.61 L=0.3 ad=0.177 as=0.177 pd=1.8 ps=1.8
-XF1B X2 G1B TL VSSA sky130_fd_pr__nfet_01v8 W=0.61 L=0.3 ad=0.177 as=0.177 pd=1.8 ps=1.8
-XF2A X1 G2A TL VSSA sky130_fd_pr__nfet_01v8 W=1.22 L=0.3 ad=0.354 as=0.354 pd=3.02 ps=3.02
-XF2B X2 G2B TL VSSA sky130_fd_pr__nfet_01v8 W=1.22 L=0.3 ad=0.354 as=0.354 pd=3.02 ps=3.02
-XF4A X1 G4A TL VSSA sky130_fd_pr__nfet_01v8 W=2.44 L=0.3 ad=0.708 as=0.708 pd=5.46 ps=5.46
-XF4B X2 G4B TL VSSA sky130_fd_pr__nfet_01v8 W=2.44 L=0.3 ad=0.708 as=0.708 pd=5.46 ps=5.46
+* Finger k follows the trim bits in mask k, in input device type and L. In units of
+* the bit-0 finger (about 3.8 mV at tt, drawn) the magnitudes are 0, 1, 2, 3, 4.5, 6.5, 9.5
+* and 11.5: fine steps near zero, where most offsets fall, and the full range at the top.
+XF1A X1 G1A TL VSSA sky130_fd_pr__nfet_01v8 W=0.61 L=0.37 ad=0.1769 as=0.1769 pd=1.8 ps=1.8 $ one unit, lengthened to its share (on the 0.01 um grid that the layout draws)
+XF1B X2 G1B TL VSSA sky130_fd_pr__nfet_01v8 W=0.61 L=0.37 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+XF2A X1 G2A TL VSSA sky130_fd_pr__nfet_01v8 W=1.0 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units
+XF2B X2 G2B TL VSSA sky130_fd_pr__nfet_01v8 W=1.0 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF4A X1 G4A TL VSSA sky130_fd_pr__nfet_01v8 W=2.26 L=0.3 ad=0.6554 as=0.6554 pd=5.1 ps=5.1 $ 4.5 units
+XF4B X2 G4B TL VSSA sky130_fd_pr__nfet_01v8 W=2.26 L=0.3 ad=0.6554 as=0.6554 pd=5.1 ps=5.1
+XF5A X1 G5A TL VSSA sky130_fd_pr__nfet_01v8 W=0.61 L=0.37 ad=0.1769 as=0.1769 pd=1.8 ps=1.8 $ one unit more for bit 0 when bit 2 is set
+XF5B X2 G5B TL VSSA sky130_fd_pr__nfet_01v8 W=0.61 L=0.37 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+XF6A X1 G6A TL VSSA sky130_fd_pr__nfet_01v8 W=1.49 L=0.3 ad=0.4321 as=0.4321 pd=3.56 ps=3.56 $ three units more for bit 1 when bit 2 is set
+XF6B X2 G6B TL VSSA sky130_fd_pr__nfet_01v8 W=1.49 L=0.3 ad=0.4321 as=0.4321 pd=3.56 ps=3.56
 
 * FINGER GATE CAPS
 * The finger channels form when the latch tail falls, and draw their charge from
-* the gates. About 50 fF a unit holds each gate within about 12 mV, or the step
-* would follow the kick.
-XK1A G1A VSSA sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XK1B G1B VSSA sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XK2A G2A VSSA sky130_fd_pr__cap_mim_m3_1 W=7 L=7
-XK2B G2B VSSA sky130_fd_pr__cap_mim_m3_1 W=7 L=7
-XK4A G4A VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XK4B G4B VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* the gates. Each cap is that of the PMOS slice's finger of the same magnitude and
+* holds the gate within about 12 mV, or the step would follow the kick.
+XK1A G1A VSSA sky130_fd_pr__cap_mim_m3_1 W=4.35 L=4.35
+XK1B G1B VSSA sky130_fd_pr__cap_mim_m3_1 W=4.35 L=4.35
+XK2A G2A VSSA sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XK2B G2B VSSA sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XK4A G4A VSSA sky130_fd_pr__cap_mim_m3_1 W=9.15 L=9.15
+XK4B G4B VSSA sky130_fd_pr__cap_mim_m3_1 W=9.15 L=9.15
+XK5A G5A VSSA sky130_fd_pr__cap_mim_m3_1 W=4.35 L=4.35
+XK5B G5B VSSA sky130_fd_pr__cap_mim_m3_1 W=4.35 L=4.35
+XK6A G6A VSSA sky130_fd_pr__cap_mim_m3_1 W=7.35 L=7.35
+XK6B G6B VSSA sky130_fd_pr__cap_mim_m3_1 W=7.35 L=7.35
 
 * TRIM SIGN
 * The trim references sit within 0.3 V of VDDA, so a single PMOS pass device serves where a
@@ -72,8 +80,6 @@ XSA2 SA TRIM3 TRP VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 p
 XSA4 SA S3B TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSB2 SB S3B TRP VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSB4 SB TRIM3 TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-C3 SA VSSA 2f $ wire estimate
-C4 SB VSSA 2f $ wire estimate
 
 * TRIM MAGNITUDE
 * Each finger gate takes SA or SB when its bit is set, else TRM on both sides.
@@ -99,6 +105,16 @@ XG4A2 G4A S2B SA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd
 XG4A4 G4A TRIM2 TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XG4B2 G4B S2B SB VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XG4B4 G4B TRIM2 TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* Fingers 5 and 6 take their gate from finger 1 or 2 while bit 2 is set, else TRM.
+XG5A2 G5A S2B G1A VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, passes a static reference
+XG5A4 G5A TRIM2 TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG5B2 G5B S2B G1B VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG5B4 G5B TRIM2 TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG6A2 G6A S2B G2A VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG6A4 G6A TRIM2 TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG6B2 G6B S2B G2B VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG6B4 G6B TRIM2 TRM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * SR LATCH
 * Inverters keep the latch state off O1 and O2, whose loads would otherwise

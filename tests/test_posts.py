@@ -25,8 +25,9 @@ def write_record(path, time, *waves):
     np.savetxt(path, np.column_stack(columns), fmt="%.9e")
 
 
-def converter_record(path, latency=1, invert=False, aperture=0.15e-9, skip=4, count=128):
-    time = np.arange(0, (skip + count + 3) * PERIOD, STEP)
+def converter_record(path, latency=1, invert=False, aperture=0.15e-9, skip=4, count=128, step=50e-12):
+    """Source, clock and T1 to T31, each line settling 1.3 ns after its sampling edge."""
+    time = np.arange(0, (skip + count + 3) * PERIOD, step)
     source = 0.8 + 0.4 * np.sin(2 * np.pi * FREQUENCY * time + 0.3)
     clock = clock_wave(time)
     edges = 1e-9 + np.arange(skip + count + 3) * PERIOD
@@ -35,9 +36,9 @@ def converter_record(path, latency=1, invert=False, aperture=0.15e-9, skip=4, co
         codes = 31 - codes
     shown = np.zeros(time.size, dtype=int)
     for index, code in enumerate(codes):
-        shown[time >= edges[index] + latency * PERIOD + 1e-9] = code
-    bits = [HIGH * ((shown >> weight) & 1) for weight in range(5)]
-    write_record(path, time, source, clock, *bits)
+        shown[time >= edges[index] + (latency - 1) * PERIOD + 1.3e-9] = code
+    lines = [HIGH * (shown >= k) for k in range(1, 32)]
+    write_record(path, time, source, clock, *lines)
     return skip, count
 
 

@@ -1,0 +1,19 @@
+NELTA trim wiring: core thresholds under a fixed pattern of trim codes
+.include converter.inc
+
+* INPUT
+* Two samples a slice, just below and just above the window in which its moved threshold must lie,
+* in rising order. The driver puts the source here.
+Rsource source vin 50
+
+* RUN
+* 4 edges of settling, 62 samples, one more edge for the last capture.
+.control
+set num_threads=1
+option klu
+option trtol=1
+save v(source) v(clk) t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
+tran 20p 335n 0 100p
+wrdata wiring.txt v(source) v(clk) t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
+.endc
+.end

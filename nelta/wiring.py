@@ -1,0 +1,109 @@
+"""Trim-wiring run of the core: a fixed code pattern, each slice's moved threshold bracketed on its own T line."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import LEVELS, LSB, RecordError, VREFN, ngspice
+from .convert import expand
+from .converter_post import capture_words
+from .records import read_wrdata
+from .search import MAGNITUDES_MV
+
+SLICES = LEVELS - 1
+PERIOD = 5e-9
+FIRST_EDGE = 2.5e-9
+SKIP = 4
+
+# Each moved threshold must lie between 0.35 and 1.65 times its code's nominal move from the ideal
+# threshold. The drawn slices' code-0 thresholds sit up to about 6 mV from it at tt (NMOS-input
+# slice), and a window this wide still tells code 7 from code 3.
+TOLERANCE = 0.65
+
+
+def pattern():
+    """+7 and -3 on alternate odd slices, -7 and +3 on alternate even ones, so each code lands on both slice types."""
+    return [{1: 7, 3: -3, 2: -7, 0: 3}[k % 4] for k in range(1, SLICES + 1)]
+
+
+def expected_move(code, magnitudes=MAGNITUDES_MV):
+    return float(np.sign(code)) * magnitudes[abs(code)] * 1e-3
+
+
+def windows(codes, magnitudes=MAGNITUDES_MV):
+    """For each slice, the input below which T must stay low and above which it must be high."""
+    result = []
+    for k, code in enumerate(codes, 1):
+        move = expected_move(code, magnitudes)
+        center = VREFN + k * LSB + move
+        width = TOLERANCE * abs(move)
+        result.append((center - width, center + width))
+    return result
+
+
+def staircase(codes, magnitudes=MAGNITUDES_MV):
+    """Sample voltages in rising order, with the slice and edge (0 below, 1 above) that each one checks."""
+    points = [(volts, k, side) for k, edges in enumerate(windows(codes, magnitudes), 1) for side, volts in enumerate(edges)]
+    return sorted(points)
+
+
+def source_line(volts, skip=SKIP):
+    """A PWL source that steps to each sample's value early in the track phase before its sampling edge."""
+    pairs = [(0.0, volts[0])]
+    for n, value in enumerate(volts):
+        edge = FIRST_EDGE + (skip + n) * PERIOD
+        start = edge - PERIOD / 2 + 0.2e-9
+        if n:
+            pairs += [(start, volts[n - 1]), (start + 0.1e-9, value)]
+    words = " ".join(f"{time * 1e9:.4f}n {value:.6f}" for time, value in pairs)
+    return f"VSOURCE source 0 pwl({words})"
+
+
+def judge(words, points, codes):
+    """Slices whose T line is high below its window or low above it."""
+    failed = set()
+    rows = []
+    for row, (volts, k, side) in zip(words, points):
+        high = bool(row[k - 1])
+        good = high if side else not high
+        if not good:
+            failed.add(k)
+        rows.append((k, codes[k - 1], side, volts, high, good))
+    return sorted(failed), rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nelta.wiring")
+    parser.add_argument("deck", help="wiring deck that includes converter.inc")
+    options = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    codes = pattern()
+    points = staircase(codes)
+    volts = [volts for volts, _, _ in points]
+    try:
+        text = expand(options.deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], codes)
+        text = text.replace("* INPUT\n", "* INPUT\n" + source_line(volts) + "\n", 1)
+        deck = folder / "wiring.sp"
+        deck.write_text(text)
+        ngspice.run(deck, folder / "wiring.log")
+        time, (source, clock, *lines) = read_wrdata(folder / "wiring.txt", 1 + LEVELS)
+        _, _, words = capture_words(time, clock, lines, SKIP, len(points))
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    failed, rows = judge(words, points, codes)
+    print("pattern, slices 1 to 31: " + " ".join(str(code) for code in codes))
+    print(f"expected moves from the trim bench's nominal magnitudes (mV): {' '.join(f'{m:g}' for m in MAGNITUDES_MV)}")
+    print("slice code edge  input_mV  T")
+    for k, code, side, value, high, good in sorted(rows):
+        print(f"{k:5d} {code:4d} {'above' if side else 'below'} {value * 1e3:9.2f}  {int(high)}{'' if good else '  wrong'}")
+    print(f"failing slices: {' '.join(map(str, failed)) or 'none'}")
+    print(f"failures = {len(failed)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

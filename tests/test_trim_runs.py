@@ -1,0 +1,66 @@
+import numpy as np
+import pytest
+
+from nelta import LSB, VREFN, RecordError
+from nelta.encoder_replay import replay
+from nelta.search import MAGNITUDES_MV, codes_from_log, search_deck
+from nelta.wiring import judge, pattern, staircase, windows
+
+
+def level(value):
+    return [k <= value for k in range(1, 32)]
+
+
+def test_replay_gives_the_thermometer_value():
+    assert replay([level(value) for value in (0, 1, 15, 16, 31)]).tolist() == [0, 1, 15, 16, 31]
+
+
+def test_replay_corrects_a_single_bubble():
+    word = level(12)
+    word[9] = False
+    assert replay([word]).tolist() == [12]
+
+
+def test_replay_refuses_a_short_word():
+    with pytest.raises(RecordError):
+        replay([[True] * 30])
+
+
+def test_search_codes_are_read_from_the_log():
+    codes = list(range(-7, 8)) * 2 + [0]
+    text = "noise\nproduction codes " + " ".join(f"{code:g}" for code in codes) + "\n"
+    assert codes_from_log(text) == codes
+
+
+@pytest.mark.parametrize("line", ["production codes 1 2", "production codes " + "8 " * 31, "nothing"])
+def test_search_codes_out_of_range_or_missing_fail(line):
+    with pytest.raises(RecordError):
+        codes_from_log(line)
+
+
+def test_search_deck_never_asks_for_code_eight():
+    deck = search_deck("header.spice", "cells.spice")
+    assert "let code = high - (high gt 7)" in deck
+    assert deck.count("tran ") == 1
+
+
+def test_pattern_puts_every_code_on_both_slice_types():
+    codes = pattern()
+    for code in (7, -3, -7, 3):
+        assert code in codes[:15] and code in codes[15:]
+
+
+def test_windows_lie_on_the_side_of_the_tap_that_the_code_moves_to():
+    for k, (code, (low, high)) in enumerate(zip(pattern(), windows(pattern())), 1):
+        tap = VREFN + k * LSB
+        assert (low > tap) if code > 0 else (high < tap)
+
+
+def test_judge_finds_a_threshold_that_moved_the_wrong_way():
+    codes = pattern()
+    points = staircase(codes)
+    thresholds = [VREFN + k * LSB + np.sign(code) * MAGNITUDES_MV[abs(code)] * 1e-3 for k, code in enumerate(codes, 1)]
+    thresholds[4] = VREFN + 5 * LSB - MAGNITUDES_MV[7] * 1e-3
+    words = [[volts > threshold for threshold in thresholds] for volts, _, _ in points]
+    failed, _ = judge(words, points, codes)
+    assert failed == [5]

@@ -32,6 +32,22 @@ Each entry is a design failure met while building the converter, with its cause 
 - **Latch too slow with long cross-coupled devices.** L=0.3 on the cross-coupled pairs gave a regeneration time constant of 160 ps. The cross-coupled pairs went back to L=0.15, and the input pair and fingers keep L=0.3.
 - **Trim search at 44 s a sample.** With the real bias, clock generator and ladder in the trim bench, every decision's operating point fell into gmin stepping (about 417 iterations). Nodesets on VBN, VBP, the phases and the trim references bring it to about 36 iterations, and each decision stops once both slices have decided. A sample takes 16 s to 18 s at tt and 21 s to 23 s at ss_cold, against the planned 20 s.
 - **SR latches starting half way.** The operating point left both SR latches between states, which moved thresholds by about 0.3 mV. A nodeset starts Q low, and starting it high gives the same thresholds.
+- **Five ss_cold trim samples stopped at their first time point.** A stop condition of the trim search was met on a transient's very last point, so ngspice left its pause pending and the next transient halted at once. Slow decisions at ss_cold end near that point, so only ss_cold met it. Every transient now runs 0.1 ns past a final stop on time, so it always ends on a stop before its last point (trim bench at ss_cold, all 41 runs complete).
+- **Uniform trim step too coarse.** The 5.8 mV step left about 5 mV of rounding at 3 sigma. The magnitudes are now graded, 0, 1, 2, 3, 4.5, 6.5, 9.5 and 11.5 units of the bit-0 finger, from five finger pairs. Two of them come on only when bit 2 is also set, and each takes its gate from the bit-0 or bit-1 finger through one pass device, so no logic gate was added (72 to 88 devices a slice).
+- **Trim searched against the ideal threshold.** The search trimmed away the ladder's designed shift of the tap. The trim bench now searches and judges against the nominal ladder's tap (0.77264 V and 0.79713 V for taps 15 and 16) and never applies a code outside -7 to +7.
+- **PMOS offset drift at ff_hot.** Code-0 drift was 2.0 mV sigma at ff_hot and did not follow the offset before trim. Runs of the worst samples with chosen devices' mismatch removed traced it to the X resets (0.42/0.15), whose mismatch sets how long each X node is held as the latch tail turns on. They are now 0.42/0.6, which took the drift to 0.82 mV sigma (schematic).
+- **Replica offset.** One replica preamp per slice type spread the step over dies by 32 % sigma. Its devices are now eight units each (m=8), which gives 11 % sigma for 0.8 mA more. The 5 % at 3 sigma of the offset budget needs the replica on a wider tap span, which is still open.
+- **Trim range fell to 23.6 mV on the drawn slices.** The extracted preamp loads are the kit's res_high_po_0p69 model, 5 % to 9 % above the schematic's resistor, and the slower extracted latch sees the preamp better settled, so the step referred to the input fell by about a third. Every finger and its gate capacitor was made 1.45 times larger, which gives 36.3 mV to 40.4 mV over the corners (trim bench, drawn slices).
+- **Offset drift of 10 mV to 37 mV at ss and 1.71 V on the drawn slices (a bench fault).** The trim bench read each decision at 2.5 ns, and the drawn PMOS slice at ss and 1.71 V sets Q later than that, so late high decisions read as low and the search moved the threshold up. The schematic and the other corners decide in time. The bench now reads Q at 4.5 ns (the SR latch holds it until the converter's register reads it at the next rising edge), which took the nominal PMOS slice's drift at ss_hot from 36.8 mV to 0.15 mV on the same layout.
+- **Comparator noise left out the latch.** The estimate now adds the latch input pair and trim fingers: one slice of each type is held in its integrating state by sources on X1, X2, O1, O2 and the preamp outputs, .noise gives the difference of the X currents referred to the latch input, integrated over a bandwidth of 1/(2 tint) with tint from the transient, and referred to H through the preamp's DC gain. At tt the latch adds 0.23 mV (PMOS) and 0.26 mV (NMOS) rms to the preamp's 0.50 mV and 0.56 mV on the schematic (comparator bench).
+
+## Layout
+
+- **Extracted latch stuck on one side.** The first extraction gave OUTH 2.77 fF to a clock spine against 0.94 fF on OUTT, and O1 and O2 differed by 2 fF, so every slice kept one decision. Matched spines (H and TAP, OUTH and OUTT, X1 and X2, O1 and O2) are mirrored about the cell's axis with the supply spines beside them, the units right of the axis are mirror images, and the load halves are ordered R1 R2, reset switch, R1 R2.
+- **PMOS slice too slow at ss_cold.** The SR stage alone took about 0.5 ns. Compacting the SR and NAND rows and thinning tracks and spines to 0.34 um brought slice_delay at ss_cold to 1.29 ns.
+- **Held node loaded by the rails.** H carried 17.2 fF a slice. Spacing the H rail 1.5 um from its neighbours brought it to 11.7 fF, still about 0.36 pF over the array. The th bench carries it as a fixed capacitor. It moves the held value at tt by -10.5 mV at 0.4 V and -6.3 mV at 1.2 V (th bench), which the ladder's end segments, fitted before the layout, do not take up. Doubling the held-error trim capacitor with its drive overshot (+21.4 mV and +8.6 mV, and 2.0 V across a T/H device at ff_hot), so it was left as it was, and a 128-sample sine at tt on an earlier cut of the drawn slices (signoff sim) still matched the ideal quantizer at every sample, with a fitted aperture of 59 ps.
+- **X1 and X2 unbalanced.** X1 and X2 differed by 1.2 fF (PMOS) and 1.4 fF (NMOS), and OUTT sat between two common-source strips while OUTH did not. The outer units of the preamp pair and the latch input pair are now turned end for end, risers of a matched pair span both of its tracks, and the supplies, the latch tail and the latch clocks have a spine on each side of the axis. X1 and X2 now match within 0.2 fF.
+- **Latch clocks three times the load the clock generator was sized for.** Over the array PHI_L and PHI_LB carry about 0.9 pF and the reset phases about 0.5 pF of gates and rails. The final stages of the clock generator were made 2.5 times wider, with the weak NAND pull-downs of the reset phases scaled with them so the interlock keeps its order. The benches now load the phases with the extracted rails of the slices they do not place.
 
 ## Converter
 
@@ -46,3 +62,22 @@ Each entry is a design failure met while building the converter, with its cause 
 - **Sine record misses a code at tt.** The phase of the 128-sample sine was first chosen for a sampling instant 95 ps after the CLK crossing, and the records fit 46 ps and, after the release change, 60 ps. 62 cycles in 128 samples leave 64 distinct phases for 32 codes, so the best phase gives the shallowest code a sample only 0.19 LSB deep, and a fitted delay 10 ps off gives 0.1 LSB. The stimulus now picks the phase by the depth of the shallowest code over the fitted delay plus and minus 10 ps, and the sine uses the phase for 60 ps.
 - **Solver settings that were tried and rejected.** XSPICE devices make ngspice cut trtol from 7 to 1, which doubles the accepted time points of a record. With xtrtol=7 a record ran 1.7 times faster, but the analog solver then rejects steps after the encoder's inputs have already been passed to Icarus, which cannot go back in time ('time reversal' in the log), and the ramp read 15 code errors with errors of up to 6 LSB. Device bypass (option bypass=1) ran a record about 1.2 times faster and gave the same 128 ramp codes, but one sine code differed (a sample within the guard band). Neither is used. A 60 ns profile of the final tt sine (rusage all) gives 2918 accepted and 982 rejected time points and 14097 Newton iterations, and 128 s of its 164 s of transient go to device evaluation, so the record's cost is set by trtol=1 and the device count, not by the solver's matrix work. The converter's operating point now starts from nodesets, which took it from 3256 Newton iterations to 735 (60 ns profiles of the tt sine, first cut and final netlists).
 - **Two trim samples fail at ss_cold.** With W=6 input pairs, samples 13 and 20 at ss_cold end with a failed search transient (the operating point of one decision does not converge), so both offset rows have no value there. The bench now stops such a run at once, where it first kept widening its search window until the time-out. An .ic on the SR latch outputs replaced the nodeset, which had let one tt sample start with Q high and end its transient at once.
+
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at four crossings that the specification's ranges allow: ss at 1.71 V and -40 C with low resistance and capacitance, ff at 1.89 V and 85 C with high resistance and capacitance (a configuration outside the repository that adds these two corners to `signoff/nelta.toml`), ss at 1.89 V and -40 C and ff at 1.71 V and 85 C (`signoff sim --at vdd=...` on ss_cold and ff_hot), all with `--samples 0`. The th, clkgen, startup and ladder figures are from the netlists of this release; the comparator and trim figures are from the rerun listed below.
+
+| Bench | ss, 1.71 V, -40 C, low R and C | ff, 1.89 V, 85 C, high R and C | ss, 1.89 V, -40 C | ff, 1.71 V, 85 C |
+|---|---|---|---|---|
+| th: SFDR, bandwidth | 52.0 dB, 2.70 GHz | 48.8 dB, 1.95 GHz | 54.4 dB, 2.10 GHz | 49.3 dB, 2.33 GHz |
+| th: held error at 0.4 V, 0.8 V, 1.2 V | -1.2, -9.0, -19.0 mV | 9.1, -1.7, -6.9 mV | 12.4, 3.8, -4.3 mV | 0.2, -11.4, -18.0 mV |
+| th: largest voltage across a device | 1.87 V | 1.97 V | 2.00 V | 1.79 V |
+| clkgen: release to latch clock, PMOS and NMOS slices | 0.127, 0.131 ns | 0.555, 0.546 ns | 0.379, 0.377 ns | 0.335, 0.322 ns |
+| startup: settled ratio | 1.00 | 1.00 | 1.00 | 1.00 |
+| ladder: tap shifts, current | -10.8 to +5.0 mV, 1157 uA | -10.4 to +4.7 mV, 843 uA | as at ss_cold (the ladder has no supply) | as at ff_hot |
+
+No block stopped working and no row of the specification was missed. Three findings:
+
+- **Device voltage at ss, 1.89 V and -40 C.** PHI_T from the clock generator overshoots the supply by 0.10 V (1.992 V at 1.89 V), and the T/H's local inverter output phi_t_bar reaches 1.987 V. The likely cause is the Miller charge of each driver's own input edge, which the weaker devices at ss and -40 C hold least; no probe has confirmed it. Every T/H device stays within 1.98 V at the four specification corners (1.969 V at ff_hot), but not at this crossing (1.996 V). A PHI_T driver 1.5 times wider lowered PHI_T to 1.979 V and raised phi_t_bar to 1.992 V, so the kick moved to the next stage. Not mended; listed in `signoff/pending` (crossed_th_stress).
+- **Short release-to-latch window at ss with low resistance.** The latch delay is an RC of the preamp's resistor type, while the release comes through the NAND3 whose pull-downs are slow at ss. At ss with low resistance the window falls to 0.13 ns, against 0.27 ns to 0.46 ns at the specification's corners. The preamp's own time constant falls with the same resistor, and the nominal trim step there moved by only +3 % (PMOS) and +5 % (NMOS) from its 27 C value, so the slice still decides correctly. A converter record at this crossing was not run.
+- **Held error at ss with low capacitance** spans -1.2 mV to -19 mV over the input range, like ff_hot (-3.1 mV to -22.5 mV), where the sine's errors stay within 1 LSB.

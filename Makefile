@@ -39,21 +39,21 @@ test: setup rtl check-core
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES, ONE CORNER
-$(addprefix bench-,$(BENCHES)): bench-%: setup rtl
+$(addprefix bench-,$(BENCHES)): bench-%: setup rtl layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-convert: setup rtl
+convert: setup rtl layout
 	signoff sim $(CONFIG) sine --corner tt
 	cat build/signoff/nelta.sim.sine/spec/sine/tt/codes.txt
 
 # TRIM WIRING
 .PHONY: wiring
 
-wiring: setup rtl
+wiring: setup rtl layout
 	signoff sim $(CONFIG) wiring --corner tt
 
 # SIGN-OFF
-signoff: setup rtl
+signoff: setup rtl layout
 	signoff run $(CONFIG)
 
 # ENCODER CHECKS

@@ -57,7 +57,10 @@ First review
        slice k to the wrong TRIM bits passes every row.
      - serious
      - A typical-corner run of the core with a fixed pattern of codes.
-     - *not yet covered*: the trim-wiring run is not built (pending).
+     - wiring bench: the core at tt with +7 and -3 on alternate odd slices and -7 and +3
+       on alternate even ones, each moved threshold bracketed on its own T line (row
+       trim_wiring); planted fault slice_trim_sign (the NMOS slice's sign gates wired as in
+       the PMOS slice) is caught by row trim_range.
    * - The planted faults rerun their rows at every corner, which took CI to 34 to 70 minutes.
      - serious
      - Search benches hold a whole sample in one deck; the budget includes the faults.
@@ -159,23 +162,26 @@ record, and the second revision of the plan was read against it.
        trims away the ladder's designed shift.
      - serious
      - Search and judge against the tap voltage as the nominal ladder sets it.
-     - *not yet covered*: the trim bench still uses the ideal threshold (``signoff/pending``,
-       trim_against_tap).
+     - trim bench (searches and judges against taps 15 and 16 of the nominal ladder); the
+       converter benches' production search holds each slice at its own nominal tap; rows
+       offset_after_p, offset_after_n, ramp_code_errors and sine_code_errors.
    * - A uniform 5.9 mV step leaves 5.1 mV of rounding at 3 sigma, and no uniform step meets
        both the rounding budget and 30 mV of range at ss_hot.
      - serious
      - Graded magnitudes finer near zero.
-     - *not yet covered*: the slices still have binary magnitudes (``signoff/pending``,
-       graded_trim; rows offset_after_p and offset_after_n).
+     - graded magnitudes of 0 to 11.5 units decoded by two finger pairs gated by bit 2; row
+       trim_range at every corner, rows offset_after_p and offset_after_n; the trim bench
+       prints each sample's code and step.
    * - Mean and code-0 drift were not budgeted, and drift alone is about 4.9 mV at 3 sigma.
      - serious
      - The budget adds the mean linearly; drift gets its own 2.5 mV target.
-     - *not yet covered*: the trim bench does not print each sample's code-0 drift yet
-       (``signoff/pending``, offset_drift).
+     - the trim bench prints each sample's code-0 drift (stretch rows trim_drift_p and
+       trim_drift_n, 2.5 mV at 3 sigma); rows offset_after_p and offset_after_n.
    * - The replica preamps' own offset scales every step of a die.
      - serious
      - The replica's share of the step below 5 % at 3 sigma.
-     - *not yet covered* (``signoff/pending``, replica_offset).
+     - stretch rows trim_step_spread_p and trim_step_spread_n. Not met: eight-unit replica
+       devices bring the spread to about 11 % sigma (``signoff/pending``, replica_offset).
    * - The slow ramp puts slices 7 to 10 9 mV to 15 mV high and slices 25 to 31 low, an error
        that no slice trim can reach.
      - serious
@@ -188,8 +194,11 @@ record, and the second revision of the plan was read against it.
    * - A converter record costs 26 to 28 core-minutes and CI 270 core-minutes.
      - serious
      - A record at most 15 core-minutes, found by profiling one cycle.
-     - CI prints its simulation core-minutes and wall time. Not met: the record still runs at
-       trtol=1 (``signoff/pending``, run_budget).
+     - CI prints its simulation core-minutes and wall time. Not met: the encoder now runs in
+       Icarus after the transient, which takes the XSPICE devices out, but the record keeps
+       trtol=1 because the default of 7 moved 3 to 7 sine codes; a cycle holds about 246
+       accepted points, 130 of them in the 1.5 ns after the rising edge, and device
+       evaluation takes 79 % of the time (design notes; ``signoff/pending``, run_budget).
    * - The th bench with 31 whole slices as load would run past 30 minutes.
      - serious
      - The th bench loads H with the slices' front ends only.
@@ -197,12 +206,13 @@ record, and the second revision of the plan was read against it.
    * - The th bench copies the front ends device by device, so a resize never reaches it.
      - minor
      - Derive the load from the slice netlists.
-     - *not yet covered*: the th bench still holds its own copies (``signoff/pending``,
-       th_load_copy).
+     - ``scripts/make_th_load.py`` writes the th bench's load from the slice netlists, and
+       ``make test`` fails when the committed copy differs; row th_sfdr.
    * - A production search that runs off the top applies code 8.
      - minor
      - No search applies a code outside -7 to +7.
-     - *not yet covered* (``signoff/pending``, search_code_range).
+     - the trim bench and the converter benches' search hold every applied code within -7
+       to +7 (a slice still high at +7 keeps +7).
    * - Centring the sine's phase over every corner's fitted delay leaves gaps wider than a
        narrowed code.
      - minor
@@ -212,8 +222,9 @@ record, and the second revision of the plan was read against it.
    * - The comparator noise estimate integrates the preamp only.
      - minor
      - Include the latch's input pair through the preamp gain.
-     - *not yet covered*: stretch row cmp_noise is still the preamp alone
-       (``signoff/pending``, cmp_noise_latch).
+     - comparator bench: one slice of each type held in its integrating state, the X
+       currents' noise referred to the latch input and through the preamp gain (stretch row
+       cmp_noise).
    * - The converter's operating point takes 3256 Newton iterations and leaves the SR latches
        at mid-supply.
      - minor

@@ -16,27 +16,27 @@ The sampler is a bootstrapped NMOS switch with bottom-plate sampling onto 0.8 pF
 
 ## Results
 
-Every figure is from transistor schematics with estimated wire loads, in the CI sign-off run of commit 21065e9 on a clean clone with an empty HOME (`signoff run signoff/nelta.toml`, corners tt, ss_cold, ss_hot and ff_hot). No layout is drawn yet, so nothing here is extracted.
+Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and every transistor bench simulates their extraction. The drawn-slice figures below are from the CI sign-off run of commit 875f063 on a clean clone with an empty HOME (`signoff run signoff/nelta.toml`, corners tt, ss_cold, ss_hot and ff_hot) where its runs had ended when this was written, and otherwise from the `signoff sim` runs named. The schematic column is the CI run of commit 21065e9, before the layout, the graded trim and the production codes.
 
-| Row | Limit | Figure | Corner | Bench |
-|---|---|---|---|---|
-| Track-and-hold SFDR, 0.8 Vpp at 96.875 MHz | at least 40 dB | 47.2 dB (52.5 dB at best) | ff_hot | th |
-| Comparator clock-to-output delay, 12.5 mV overdrive | at most 1.5 ns | 0.57 ns | ss_cold | comparator |
-| Trim span in each direction | at least 30 mV | 37.8 mV | ss_hot | trim, nominal devices |
-| Offset after trim, PMOS slice, 3 sigma of 40 samples | within 6 mV | not met: -6.6 mV at ff_hot, no value at ss_cold (five samples stop), within 5.0 mV at tt and ss_hot | all | trim |
-| Offset after trim, NMOS slice, 3 sigma of 40 samples | within 6 mV | not met: +6.1 mV at tt, ss_hot and ff_hot, no value at ss_cold | all | trim |
-| Bias current 2 us after a 1 us supply ramp | 0.98 to 1.02 | 1.00 | all | startup |
-| Codes absent from the 128-sample ramp | 0 | 0 | tt | ramp |
-| Ramp samples off the ideal quantizer | 0 | 0 | tt | ramp |
-| Sine samples off the ideal quantizer | 0 | 0 | tt | sine |
-| Codes absent from the 128-sample sine | 0 | 0 | tt | sine |
-| Largest code error, 128-sample sine | at most 1 LSB | 1 LSB | all | sine |
-| Analog power, ladder included | at most 16 mW | 6.97 mW | tt | sine |
-| Encoder late-slice check (own row) | 0 misses | 0 | logic | encoder_late |
+| Row | Limit | Schematic, worst corner (CI of 21065e9) | Drawn slices, tt | Drawn slices, worst corner | Bench |
+|---|---|---|---|---|---|
+| Track-and-hold SFDR, 0.8 Vpp at 96.875 MHz | at least 40 dB | 47.2 dB (ff_hot) | 56.1 dB | 52.9 dB (ff_hot) | th, CI of 875f063 |
+| Comparator delay, 12.5 mV overdrive | at most 1.5 ns | 0.57 ns (ss_cold) | 0.94 ns | 1.31 ns (ss_cold) | comparator, CI of 875f063 |
+| Comparator delay, drawn slices alone | at most 1.5 ns | not drawn | 0.93 ns | 1.32 ns (ss_cold) | slice, `signoff run signoff/nelta_slice.toml` before CI |
+| Trim span in each direction | at least 30 mV | 37.8 mV (ss_hot) | 37.8 mV | 36.3 mV (ss_hot) | trim, CI of 875f063 |
+| Offset after trim, PMOS slice, 3 sigma of 40 samples | within 6 mV | -6.6 mV (ff_hot), no value at ss_cold | -4.3/+3.7 mV | -4.8/+5.0 mV (ss_cold, 39 samples) | trim, CI of 875f063 at tt, `signoff sim` before CI elsewhere |
+| Offset after trim, NMOS slice, 3 sigma of 40 samples | within 6 mV | +6.1 mV (tt), no value at ss_cold | -4.2/+5.6 mV | -5.4/+5.2 mV (ff_hot) | as above |
+| Bias current 2 us after a 1 us supply ramp | 0.98 to 1.02 | 1.00 | 1.00 (unchanged block) | 1.00 | startup |
+| Codes absent from the 128-sample ramp, ramp samples off the ideal quantizer | 0 and 0 | 0 and 0 (tt) | not known yet | | ramp |
+| Sine samples off the ideal quantizer, codes absent from the sine | 0 and 0 | 0 and 0 (tt) | 0 and 0 on an earlier cut of the drawn slices | | sine, `signoff sim` before CI |
+| Largest code error, 128-sample sine | at most 1 LSB | 1 LSB (all) | 1 LSB on that earlier cut | not known yet | sine |
+| Analog power, ladder included | at most 16 mW | 6.97 mW (tt) | 11.2 mW on that earlier cut | | sine |
+| Trim-wiring run (own row) | 0 slices | not built | not known yet | | wiring |
+| Encoder late-slice check (own row) | 0 misses | 0 | 0 (logic, unchanged) | | encoder_late |
 
-The transistor SNDR of the 128-sample sine is 31.72 dB at tt, 31.41 dB at ss_cold, 31.44 dB at ss_hot and 29.83 dB at ff_hot (sine bench, same run). The 128-sample ramp gives every code with no error at all (largest error 0 LSB). Away from tt the held error moves (the th bench reads 11 mV to 13 mV lower at ff_hot than at tt) while the ladder corrects it at tt only, so 2, 4 and 28 sine samples fall one code off the ideal quantizer at ss_cold, ss_hot and ff_hot, within the 1 LSB of the row that covers every corner. The regeneration time constant, a stretch row, is 91 ps at ss_cold against 50 ps. The model rows, the encoder's bench, reset test and flow rows, and the encoder power are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
+The offset rows still stand open: at ss_cold one of the 40 trim samples (sample 9) finds no threshold at code -7 at the corner within 102 mV of where it is expected, so the row has no value there, although the other 39 samples hold within 5.2 mV. The regeneration time constant, a stretch row, is 175 ps at ss_cold on the drawn slices against 50 ps. The analog power rose from 6.97 mW because the replica preamps are now eight units each (+1.45 mW) and the clock generator drives the drawn slices' phase rails (2.8 mW at tt in its bench). The model rows, the encoder's bench, reset test and flow rows, and the encoder power are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
 
-`.ci/run` on a clean clone of commit 21065e9 with an empty HOME ended SIGNOFF OPEN (everything that failed is on the open list) with exit status 0, after 3169 s of wall time on 8 cores and 297 simulation core-minutes, the sum of every run's time. That is above the 240 core-minutes and 35 minutes that CI must fit, and is listed as open. The longest runs were the sine at ss_cold (2195 s) and the ramp at tt (1963 s), the 164 trim samples took 5360 core-seconds, and the th bench 574 s at most. signoff starts the converter records only after the trim samples, so they set the wall time.
+A 128-sample converter record on the drawn slices took about 60 minutes (one tt sine on an earlier cut of the drawn slices, on a shared machine), four times the planned 15 core-minutes, so CI on 8 cores takes well over the 45 minutes planned (the open item run_budget). The CI run of commit 875f063 was started on a clean clone with an empty HOME and had passed `make test`, built the layout and finished the th, comparator and tt trim runs when this was written.
 
 ## Ports
 
@@ -51,28 +51,30 @@ The transistor SNDR of the 128-sample sine is 31.72 dB at tt, 31.41 dB at ss_col
 | TRIM[123:0] | in | Static trim codes from fuses, slice k (1 to 31) at TRIM[4k-1:4k-4] |
 | D[4:0] | out | Binary output code, valid after the rising CLK edge that follows the sample |
 
-Each trim code is sign and magnitude. Bit 3 set raises the slice's threshold and bit 3 clear lowers it, in both slice types; bits 2:0 select 0 to 7 steps of about 5.8 mV at the input (tt, nominal devices).
+Each trim code is sign and magnitude. Bit 3 set raises the slice's threshold and bit 3 clear lowers it, in both slice types. Bits 2:0 select one of eight graded magnitudes, 0, 1, 2, 3, 4.5, 6.5, 9.5 and 11.5 units of about 3.4 mV (PMOS-input) and 4.0 mV (NMOS-input) at the input on the drawn slices (tt, mean of 40 samples in the trim bench of the CI run of commit 875f063).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit per block; `nelta_core.spice` is generated by `scripts/make_core.py` |
+| `layout/` | The Magic script that draws both slices and their 31-slice array, and the script that renders the layout PNGs in `doc/` (`make layout-png`) |
 | `rtl/` | The encoder in SystemVerilog |
-| `benches/` | ngspice decks of every bench, and the encoder's late-slice check |
-| `nelta/` | Measurement code used by the benches (spectra, code matching, stimulus phase), with tests in `tests/` |
+| `benches/` | ngspice decks of every bench, the encoder's late-slice check and replay testbench; `th_load.inc` is generated from the slice netlists by `scripts/make_th_load.py` |
+| `nelta/` | Measurement code and drivers of the command benches (production search, converter records, trim wiring, spectra, code matching, stimulus phase), with tests in `tests/` and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
 | `doc/` | Design review, design notes and datasheet |
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with NumPy, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+The project needs ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout (with its Python module for the PNGs), Python 3 with NumPy, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 ## Use
 
 On a fresh machine of this kind, two commands do all the set-up that they need:
 
-- `make convert` converts the 128-sample 96.875 MHz sine on transistors at the typical corner (about 30 minutes of one core) and prints the figures, the SNDR among them, and then the codes.
+- `make layout` draws both slices into `build/layout/`, which every bench needs, since the slices are simulated from their extraction.
+- `make convert` finds the production trim codes and converts the 128-sample 96.875 MHz sine on transistors at the typical corner (about an hour of one core) and prints the figures, the SNDR among them.
 - `make test` runs the tests of the measurement code and the netlist generator (this is the command that CI runs).
 
-`make bench-NAME CORNER=ss_cold` runs one bench at one corner (NAME is one of th, comparator, clkgen, trim, startup, ladder, ramp, sine), and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests and then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, each bench's run time, the simulation core-minutes and the wall time.
+`make bench-NAME CORNER=ss_cold` runs one bench at one corner (NAME is one of th, comparator, clkgen, trim, startup, ladder, ramp, sine), `make wiring` runs the trim-wiring run, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests, builds the layout and then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, each bench's run time, the simulation core-minutes and the wall time.

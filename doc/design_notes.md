@@ -62,10 +62,12 @@ Each entry is a design failure met while building the converter, with its cause 
 - **Sine record misses a code at tt.** The phase of the 128-sample sine was first chosen for a sampling instant 95 ps after the CLK crossing, and the records fit 46 ps and, after the release change, 60 ps. 62 cycles in 128 samples leave 64 distinct phases for 32 codes, so the best phase gives the shallowest code a sample only 0.19 LSB deep, and a fitted delay 10 ps off gives 0.1 LSB. The stimulus now picks the phase by the depth of the shallowest code over the fitted delay plus and minus 10 ps, and the sine uses the phase for 60 ps.
 - **Solver settings that were tried and rejected.** XSPICE devices make ngspice cut trtol from 7 to 1, which doubles the accepted time points of a record. With xtrtol=7 a record ran 1.7 times faster, but the analog solver then rejects steps after the encoder's inputs have already been passed to Icarus, which cannot go back in time ('time reversal' in the log), and the ramp read 15 code errors with errors of up to 6 LSB. Device bypass (option bypass=1) ran a record about 1.2 times faster and gave the same 128 ramp codes, but one sine code differed (a sample within the guard band). Neither is used. A 60 ns profile of the final tt sine (rusage all) gives 2918 accepted and 982 rejected time points and 14097 Newton iterations, and 128 s of its 164 s of transient go to device evaluation, so the record's cost is set by trtol=1 and the device count, not by the solver's matrix work. The converter's operating point now starts from nodesets, which took it from 3256 Newton iterations to 735 (60 ns profiles of the tt sine, first cut and final netlists).
 - **Two trim samples fail at ss_cold.** With W=6 input pairs, samples 13 and 20 at ss_cold end with a failed search transient (the operating point of one decision does not converge), so both offset rows have no value there. The bench now stops such a run at once, where it first kept widening its search window until the time-out. An .ic on the SR latch outputs replaced the nodeset, which had let one tt sample start with Q high and end its transient at once.
+- **The encoder in the transient forced trtol=1.** Every XSPICE device makes ngspice cut trtol from 7 to 1. The converter decks now save T1 to T31, and the encoder RTL runs afterwards in Icarus on the thermometer lines as they stand at each rising CLK crossing, which is where the register took them through the old bridges. On one record of a frozen netlist the replay gave all 128 codes and every figure of the XSPICE structure (1801 against 1899 CPU seconds). With the XSPICE devices gone, trtol 7 halves a record's cost but moved 3 to 7 of the 128 sine codes (one sample read 2 LSB high because slices 25 and 27 both decided wrongly), and gear integration took more points, so the records set trtol=1 themselves. A cycle holds about 246 accepted points, 130 of them in the 1.5 ns after the rising edge and 68 around the falling edge, and device evaluation takes 79 % of the time. Leaving tmax out of `tran` held the step at tstep (20 ps), so every run gives it.
+- **Converter runs at trim code 0.** The ramp and sine now find the production codes first: one deck holds all 31 slices, each held at its own nominal tap, and five one-cycle decisions for all slices at once bisect the code and keep the nearer of the two that bracket the tap, at 27 C and 1.8 V. The codes are printed in the log and applied to the record at the corner. A check with held inputs moved by +10 mV and -7 mV gave the codes expected.
 
 ## Crossed corners
 
-Each block's shortest bench was run once outside CI at four crossings that the specification's ranges allow: ss at 1.71 V and -40 C with low resistance and capacitance, ff at 1.89 V and 85 C with high resistance and capacitance (a configuration outside the repository that adds these two corners to `signoff/nelta.toml`), ss at 1.89 V and -40 C and ff at 1.71 V and 85 C (`signoff sim --at vdd=...` on ss_cold and ff_hot), all with `--samples 0`. The th, clkgen, startup and ladder figures are from the netlists of this release; the comparator and trim figures are from the rerun listed below.
+Each block's shortest bench was run once outside CI at four crossings that the specification's ranges allow: ss at 1.71 V and -40 C with low resistance and capacitance, ff at 1.89 V and 85 C with high resistance and capacitance (a configuration outside the repository that adds these two corners to `signoff/nelta.toml`), ss at 1.89 V and -40 C and ff at 1.71 V and 85 C (`signoff sim --at vdd=...` on ss_cold and ff_hot), all with `--samples 0`. The th, startup and ladder figures are from the netlists of this release before the layout; the clkgen figures are from its bench before the phase loads of the drawn slices were added and its last stages widened. The comparator and trim figures are from the drawn slices of commit 875f063, nominal devices.
 
 | Bench | ss, 1.71 V, -40 C, low R and C | ff, 1.89 V, 85 C, high R and C | ss, 1.89 V, -40 C | ff, 1.71 V, 85 C |
 |---|---|---|---|---|
@@ -73,10 +75,12 @@ Each block's shortest bench was run once outside CI at four crossings that the s
 | th: held error at 0.4 V, 0.8 V, 1.2 V | -1.2, -9.0, -19.0 mV | 9.1, -1.7, -6.9 mV | 12.4, 3.8, -4.3 mV | 0.2, -11.4, -18.0 mV |
 | th: largest voltage across a device | 1.87 V | 1.97 V | 2.00 V | 1.79 V |
 | clkgen: release to latch clock, PMOS and NMOS slices | 0.127, 0.131 ns | 0.555, 0.546 ns | 0.379, 0.377 ns | 0.335, 0.322 ns |
+| comparator: delay, regeneration time constant | 1.31 ns, 178 ps | 0.73 ns, 57 ps | 0.98 ns, 118 ps | 0.91 ns, 85 ps |
+| trim: smallest span, step ratio PMOS and NMOS | 36.3 mV, 1.068 and 1.073 | 39.1 mV, 0.940 and 0.961 | 38.8 mV, 1.052 and 1.047 | 37.7 mV, 0.978 and 0.978 |
 | startup: settled ratio | 1.00 | 1.00 | 1.00 | 1.00 |
 | ladder: tap shifts, current | -10.8 to +5.0 mV, 1157 uA | -10.4 to +4.7 mV, 843 uA | as at ss_cold (the ladder has no supply) | as at ff_hot |
 
-No block stopped working and no row of the specification was missed. Three findings:
+No block stopped working and no row of the specification was missed there (cmp_delay 1.31 ns at most, trim_range 36.3 mV at least). The stretch rows cmp_tau and trim_step_ratio miss there as at the specification's corners. Three findings:
 
 - **Device voltage at ss, 1.89 V and -40 C.** PHI_T from the clock generator overshoots the supply by 0.10 V (1.992 V at 1.89 V), and the T/H's local inverter output phi_t_bar reaches 1.987 V. The likely cause is the Miller charge of each driver's own input edge, which the weaker devices at ss and -40 C hold least; no probe has confirmed it. Every T/H device stays within 1.98 V at the four specification corners (1.969 V at ff_hot), but not at this crossing (1.996 V). A PHI_T driver 1.5 times wider lowered PHI_T to 1.979 V and raised phi_t_bar to 1.992 V, so the kick moved to the next stage. Not mended; listed in `signoff/pending` (crossed_th_stress).
 - **Short release-to-latch window at ss with low resistance.** The latch delay is an RC of the preamp's resistor type, while the release comes through the NAND3 whose pull-downs are slow at ss. At ss with low resistance the window falls to 0.13 ns, against 0.27 ns to 0.46 ns at the specification's corners. The preamp's own time constant falls with the same resistor, and the nominal trim step there moved by only +3 % (PMOS) and +5 % (NMOS) from its 27 C value, so the slice still decides correctly. A converter record at this crossing was not run.

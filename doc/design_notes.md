@@ -40,6 +40,7 @@ Each entry is a design failure met while building the converter, with its cause 
 - **Trim range fell to 23.6 mV on the drawn slices.** The extracted preamp loads are the kit's res_high_po_0p69 model, 5 % to 9 % above the schematic's resistor, and the slower extracted latch sees the preamp better settled, so the step referred to the input fell by about a third. Every finger and its gate capacitor was made 1.45 times larger, which gives 36.3 mV to 40.4 mV over the corners (trim bench, drawn slices).
 - **Offset drift of 10 mV to 37 mV at ss and 1.71 V on the drawn slices (a bench fault).** The trim bench read each decision at 2.5 ns, and the drawn PMOS slice at ss and 1.71 V sets Q later than that, so late high decisions read as low and the search moved the threshold up. The schematic and the other corners decide in time. The bench now reads Q at 4.5 ns (the SR latch holds it until the converter's register reads it at the next rising edge), which took the nominal PMOS slice's drift at ss_hot from 36.8 mV to 0.15 mV on the same layout.
 - **Comparator noise left out the latch.** The estimate now adds the latch input pair and trim fingers: one slice of each type is held in its integrating state by sources on X1, X2, O1, O2 and the preamp outputs, .noise gives the difference of the X currents referred to the latch input, integrated over a bandwidth of 1/(2 tint) with tint from the transient, and referred to H through the preamp's DC gain. At tt the latch adds 0.23 mV (PMOS) and 0.26 mV (NMOS) rms to the preamp's 0.50 mV and 0.56 mV on the schematic (comparator bench).
+- **One ss_cold trim sample ends without a value (not fixed).** Sample 9's NMOS-input slice is 23 mV low before trim, so its threshold at code -7 at ss_cold lies near 0.70 V, about 100 mV below its tap. There the slice reads high down to 0.652 V, since its input pair's tail has lost its headroom at ss and -40 C (0.13 V at the tap already), and the search widens its window until it stops the run. Its PMOS-input slice also leaves Q between the rails at 4.5 ns in some decisions near its threshold at code -7. The same deck run without signoff's start-up file draws another mismatch sample and completes, which is why the sample passed outside signoff. The span at code -7 of such a sample can only be measured once the NMOS-input slice keeps its gain 100 mV below its tap at ss_cold, or the span is judged where the slice works.
 
 ## Layout
 

@@ -24,8 +24,8 @@ Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and 
 | Comparator delay, 12.5 mV overdrive | at most 1.5 ns | 0.57 ns (ss_cold) | 0.94 ns | 1.31 ns (ss_cold) | comparator, CI of 875f063 |
 | Comparator delay, drawn slices alone | at most 1.5 ns | not drawn | 0.93 ns | 1.32 ns (ss_cold) | slice, `signoff run signoff/nelta_slice.toml` before CI |
 | Trim span in each direction | at least 30 mV | 37.8 mV (ss_hot) | 37.8 mV | 36.3 mV (ss_hot) | trim, CI of 875f063 |
-| Offset after trim, PMOS slice, 3 sigma of 40 samples | within 6 mV | -6.6 mV (ff_hot), no value at ss_cold | -4.3/+3.7 mV | -4.8/+5.0 mV (ss_cold, 39 samples) | trim, CI of 875f063 at tt, `signoff sim` before CI elsewhere |
-| Offset after trim, NMOS slice, 3 sigma of 40 samples | within 6 mV | +6.1 mV (tt), no value at ss_cold | -4.2/+5.6 mV | -5.4/+5.2 mV (ff_hot) | as above |
+| Offset after trim, PMOS slice, 3 sigma of 40 samples | within 6 mV | -6.6 mV (ff_hot), no value at ss_cold | -4.3/+3.7 mV | -4.8/+5.0 mV (ss_cold, 39 samples) | trim, CI of 875f063 |
+| Offset after trim, NMOS slice, 3 sigma of 40 samples | within 6 mV | +6.1 mV (tt), no value at ss_cold | -4.2/+5.6 mV | -5.4/+5.2 mV (ff_hot) | trim, CI of 875f063 |
 | Bias current 2 us after a 1 us supply ramp | 0.98 to 1.02 | 1.00 | 1.00 (unchanged block) | 1.00 | startup |
 | Codes absent from the 128-sample ramp, ramp samples off the ideal quantizer | 0 and 0 | 0 and 0 (tt) | not known yet | | ramp |
 | Sine samples off the ideal quantizer, codes absent from the sine | 0 and 0 | 0 and 0 (tt) | 0 and 0 on an earlier cut of the drawn slices | | sine, `signoff sim` before CI |
@@ -36,7 +36,7 @@ Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and 
 
 The offset rows still stand open: at ss_cold one of the 40 trim samples (sample 9) finds no threshold at code -7 at the corner within 102 mV of where it is expected, so the row has no value there, although the other 39 samples hold within 5.2 mV. The regeneration time constant, a stretch row, is 175 ps at ss_cold on the drawn slices against 50 ps. The analog power rose from 6.97 mW because the replica preamps are now eight units each (+1.45 mW) and the clock generator drives the drawn slices' phase rails (2.8 mW at tt in its bench). The model rows, the encoder's bench, reset test and flow rows, and the encoder power are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
 
-A 128-sample converter record on the drawn slices took about 60 minutes (one tt sine on an earlier cut of the drawn slices, on a shared machine), four times the planned 15 core-minutes, so CI on 8 cores takes well over the 45 minutes planned (the open item run_budget). The CI run of commit 875f063 was started on a clean clone with an empty HOME and had passed `make test`, built the layout and finished the th, comparator and tt trim runs when this was written.
+A 128-sample converter record on the drawn slices took about 60 minutes (one tt sine on an earlier cut of the drawn slices, on a shared machine), four times the planned 15 core-minutes, so CI on 8 cores takes well over the 45 minutes planned (the open item run_budget). The CI run of commit 875f063 was started on a clean clone with an empty HOME and had passed `make test`, built the layout and finished the th, comparator and trim runs when this was written; its converter records were still running.
 
 ## Ports
 

@@ -65,7 +65,7 @@ Each entry is a design failure met while building the converter, with its cause 
 - **Two trim samples fail at ss_cold.** With W=6 input pairs, samples 13 and 20 at ss_cold end with a failed search transient (the operating point of one decision does not converge), so both offset rows have no value there. The bench now stops such a run at once, where it first kept widening its search window until the time-out. An .ic on the SR latch outputs replaced the nodeset, which had let one tt sample start with Q high and end its transient at once.
 - **The encoder in the transient forced trtol=1.** Every XSPICE device makes ngspice cut trtol from 7 to 1. The converter decks now save T1 to T31, and the encoder RTL runs afterwards in Icarus on the thermometer lines as they stand at each rising CLK crossing, which is where the register took them through the old bridges. On one record of a frozen netlist the replay gave all 128 codes and every figure of the XSPICE structure (1801 against 1899 CPU seconds). With the XSPICE devices gone, trtol 7 halves a record's cost but moved 3 to 7 of the 128 sine codes (one sample read 2 LSB high because slices 25 and 27 both decided wrongly), and gear integration took more points, so the records set trtol=1 themselves. A cycle holds about 246 accepted points, 130 of them in the 1.5 ns after the rising edge and 68 around the falling edge, and device evaluation takes 79 % of the time. Leaving tmax out of `tran` held the step at tstep (20 ps), so every run gives it.
 - **Converter runs at trim code 0.** The ramp and sine now find the production codes first: one deck holds all 31 slices, each held at its own nominal tap, and five one-cycle decisions for all slices at once bisect the code and keep the nearer of the two that bracket the tap, at 27 C and 1.8 V. The codes are printed in the log and applied to the record at the corner. A check with held inputs moved by +10 mV and -7 mV gave the codes expected.
-- **Trim-wiring run fails on the drawn PMOS-input slices (not fixed).** With +7 and -3 on alternate odd slices and -7 and +3 on alternate even ones, the run brackets each moved threshold between 0.35 and 1.65 moves from the ideal threshold. In the CI run of commit 875f063 the seven PMOS-input slices at codes +3 and -3 still read low at the upper edge of their windows, so each sits about 8 mV higher than the window allows; the NMOS-input slices and every slice at +7 and -7 pass. The drawn PMOS-input slices sit a few mV high at code 0 (the production search gives them -1 at tt), and the slices' wiring on H moved the held value, so a move judged from the ideal threshold carries both. The run must take each slice's own code-0 threshold as the origin of its window.
+- **Trim-wiring run fails on the drawn PMOS-input slices (not fixed).** With +7 and -3 on alternate odd slices and -7 and +3 on alternate even ones, the run brackets each moved threshold between 0.35 and 1.65 moves from the ideal threshold. In the CI run of commit 875f063 the seven PMOS-input slices at codes +3 and -3 still read low at the upper edge of their windows, so each threshold lies above its window; the NMOS-input slices and every slice at +7 and -7 pass. The drawn PMOS-input slices sit a few mV high at code 0 (the production search gives them -1 at tt), and the slices' wiring on H moved the held value, so a move judged from the ideal threshold carries both. The run must take each slice's own code-0 threshold as the origin of its window.
 
 ## Crossed corners
 

@@ -27,14 +27,14 @@ Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and 
 | Offset after trim, PMOS slice, 3 sigma of 40 samples | within 6 mV | -6.6 mV (ff_hot), no value at ss_cold | -4.3/+3.7 mV | -4.8/+5.0 mV (ss_cold, 39 samples) | trim, CI of 875f063 |
 | Offset after trim, NMOS slice, 3 sigma of 40 samples | within 6 mV | +6.1 mV (tt), no value at ss_cold | -4.2/+5.6 mV | -5.4/+5.2 mV (ff_hot) | trim, CI of 875f063 |
 | Bias current 2 us after a 1 us supply ramp | 0.98 to 1.02 | 1.00 | 1.00 (unchanged block) | 1.00 | startup |
-| Codes absent from the 128-sample ramp, ramp samples off the ideal quantizer | 0 and 0 | 0 and 0 (tt) | not known yet | | ramp |
+| Codes absent from the 128-sample ramp, ramp samples off the ideal quantizer | 0 and 0 | 0 and 0 (tt) | 0 and 8 (not met), CI of 875f063 | | ramp |
 | Sine samples off the ideal quantizer, codes absent from the sine | 0 and 0 | 0 and 0 (tt) | 0 and 0 on an earlier cut of the drawn slices | | sine, `signoff sim` before CI |
 | Largest code error, 128-sample sine | at most 1 LSB | 1 LSB (all) | 1 LSB on that earlier cut | not known yet | sine |
 | Analog power, ladder included | at most 16 mW | 6.97 mW (tt) | 11.2 mW on that earlier cut | | sine |
 | Trim-wiring run (own row) | 0 slices | not built | not met: 7 slices (PMOS-input at codes +3 and -3), CI of 875f063 | | wiring |
 | Encoder late-slice check (own row) | 0 misses | 0 | 0 (logic, unchanged) | | encoder_late |
 
-The trim-wiring run fails on the seven PMOS-input slices that carry codes +3 and -3: it judges each moved threshold from the ideal one, and the drawn PMOS-input slices sit several mV high at code 0, so their windows must be taken from each slice's own code-0 threshold (open item). The offset rows still stand open: at ss_cold one of the 40 trim samples (sample 9) finds no threshold at code -7 at the corner within 102 mV of where it is expected, so the row has no value there, although the other 39 samples hold within 5.2 mV. The regeneration time constant, a stretch row, is 175 ps at ss_cold on the drawn slices against 50 ps. The analog power rose from 6.97 mW because the replica preamps are now eight units each (+1.45 mW) and the clock generator drives the drawn slices' phase rails (2.8 mW at tt in its bench). The model rows, the encoder's bench, reset test and flow rows, and the encoder power are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
+Eight ramp samples fall one code off the ideal quantizer at tt, because the drawn slices' wiring on H moved the held value and the ladder's end segments were fitted before the layout (open item). The sine at ss_hot and ff_hot stays within 1 LSB (CI of 875f063). The trim-wiring run fails on the seven PMOS-input slices that carry codes +3 and -3: it judges each moved threshold from the ideal one, and the drawn PMOS-input slices sit several mV high at code 0, so their windows must be taken from each slice's own code-0 threshold (open item). The offset rows still stand open: at ss_cold one of the 40 trim samples (sample 9) finds no threshold at code -7 at the corner within 102 mV of where it is expected, so the row has no value there, although the other 39 samples hold within 5.2 mV. The regeneration time constant, a stretch row, is 175 ps at ss_cold on the drawn slices against 50 ps. The analog power rose from 6.97 mW because the replica preamps are now eight units each (+1.45 mW) and the clock generator drives the drawn slices' phase rails (2.8 mW at tt in its bench). The model rows, the encoder's bench, reset test and flow rows, and the encoder power are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
 
 A 128-sample converter record on the drawn slices took about 60 minutes (one tt sine on an earlier cut of the drawn slices, on a shared machine), four times the planned 15 core-minutes, so CI on 8 cores takes well over the 45 minutes planned (the open item run_budget). The CI run of commit 875f063 was started on a clean clone with an empty HOME and had passed `make test`, built the layout and finished the th, comparator and trim runs when this was written; its converter records were still running.
 

@@ -7,11 +7,13 @@ NELTA trim wiring: core thresholds under a fixed pattern of trim codes
 Rsource source vin 50
 
 * RUN
-* 4 edges of settling, 62 samples, one more edge for the last capture.
+* 4 edges of settling, 62 samples, one more edge for the last capture. Solver options as in
+* the converter records.
 .control
 set num_threads=1
 option klu
-option trtol=1
+option trtol=3
+option bypass=1
 save v(source) v(clk) t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 tran 20p 335n 0 100p
 wrdata wiring.txt v(source) v(clk) t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31

@@ -11,16 +11,17 @@ from . import LEVELS, LSB, RecordError, VREFN, ngspice
 from .convert import expand
 from .converter_post import capture_words
 from .records import read_wrdata
-from .search import MAGNITUDES_MV
+from .search import MAGNITUDES_MV, run_search
 
 SLICES = LEVELS - 1
 PERIOD = 5e-9
 FIRST_EDGE = 2.5e-9
 SKIP = 4
 
-# Each moved threshold must lie between 0.35 and 1.65 times its code's nominal move from the ideal
-# threshold. The drawn slices' code-0 thresholds sit up to about 6 mV from it at tt (NMOS-input
-# slice), and a window this wide still tells code 7 from code 3.
+# Each moved threshold must lie between 0.35 and 1.65 times its code's nominal move from the slice's
+# own origin, and a window this wide still tells code 7 from code 3. The origin is the threshold
+# under the production code, which the ramp holds within 0.25 LSB of the ideal one. The drawn
+# PMOS-input slices sit one code high at code 0, so windows about the ideal threshold failed them.
 TOLERANCE = 0.65
 
 
@@ -33,20 +34,21 @@ def expected_move(code, magnitudes=MAGNITUDES_MV):
     return float(np.sign(code)) * magnitudes[abs(code)] * 1e-3
 
 
-def windows(codes, magnitudes=MAGNITUDES_MV):
+def windows(codes, production, magnitudes=MAGNITUDES_MV):
     """For each slice, the input below which T must stay low and above which it must be high."""
     result = []
-    for k, code in enumerate(codes, 1):
+    for k, (code, origin) in enumerate(zip(codes, production), 1):
         move = expected_move(code, magnitudes)
-        center = VREFN + k * LSB + move
+        center = VREFN + k * LSB + move - expected_move(origin, magnitudes)
         width = TOLERANCE * abs(move)
         result.append((center - width, center + width))
     return result
 
 
-def staircase(codes, magnitudes=MAGNITUDES_MV):
+def staircase(codes, production, magnitudes=MAGNITUDES_MV):
     """Sample voltages in rising order, with the slice and edge (0 below, 1 above) that each one checks."""
-    points = [(volts, k, side) for k, edges in enumerate(windows(codes, magnitudes), 1) for side, volts in enumerate(edges)]
+    edges = windows(codes, production, magnitudes)
+    points = [(volts, k, side) for k, pair in enumerate(edges, 1) for side, volts in enumerate(pair)]
     return sorted(points)
 
 
@@ -80,11 +82,13 @@ def main(argv=None):
     parser.add_argument("deck", help="wiring deck that includes converter.inc")
     options = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     codes = pattern()
-    points = staircase(codes)
-    volts = [volts for volts, _, _ in points]
     try:
-        text = expand(options.deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], codes)
+        production = run_search(folder, header, netlist)
+        points = staircase(codes, production)
+        volts = [volts for volts, _, _ in points]
+        text = expand(options.deck, header, netlist, codes)
         text = text.replace("* INPUT\n", "* INPUT\n" + source_line(volts) + "\n", 1)
         deck = folder / "wiring.sp"
         deck.write_text(text)
@@ -95,6 +99,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     failed, rows = judge(words, points, codes)
+    print("production codes, slices 1 to 31: " + " ".join(str(code) for code in production))
     print("pattern, slices 1 to 31: " + " ".join(str(code) for code in codes))
     print(f"expected moves from the trim bench's nominal magnitudes (mV): {' '.join(f'{m:g}' for m in MAGNITUDES_MV)}")
     print("slice code edge  input_mV  T")

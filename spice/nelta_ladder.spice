@@ -1,18 +1,20 @@
 .subckt nelta_ladder VREFP VREFN VSSA T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 
 * END SEGMENTS
-* The end segments set the span and the offset of the string, so that each tap equals
-* the held value of an input at its ideal threshold. This takes up the track-and-hold's
-* gain and offset as the converter sees them at the latch edge.
-Xrbottom VREFN bottom VSSA sky130_fd_pr__res_high_po w=160 l=0.89 $ about 4.5 ohm, 0.18 segment
-Xrtop top VREFP VSSA sky130_fd_pr__res_high_po w=80 l=1.24 $ about 10.3 ohm, 0.41 segment
+* The first segment and the top end segment set the span and the offset of the string,
+* so that each tap sits where the converter's slices, at their production codes, decide
+* for an input at the ideal threshold. This takes up the track-and-hold's gain and offset
+* and the slices' own systematic offset in the core, as the converter sees them at the
+* latch edge at tt. There is no bottom end segment, since the taps must sit below their
+* equal-segment positions at the bottom of the range.
+Xrtop top VREFP VSSA sky130_fd_pr__res_high_po w=80 l=1.91 $ about 13 ohm, 0.52 segment
 
-* 32 EQUAL SEGMENTS
-* 25 ohm each (w=40 l=1.78), 1 mA from the references. The slices' release and latch
+* 32 SEGMENTS
+* 25 ohm each (w=40 l=1.78) but the first, 1 mA from the references. The slices' release and latch
 * kick the taps together, and the string's slowest mode, about R C / pi^2 of the whole
 * ladder, has to settle before the latch edge. With 100 ohm segments it was 0.37 ns,
 * and mid-scale taps still sat 2 mV to 3 mV high at the latch.
-Xr1 bottom T1 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
+Xr1 VREFN T1 VSSA sky130_fd_pr__res_high_po w=40 l=1.14 $ about 20 ohm, 0.8 segment
 Xr2 T1 T2 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
 Xr3 T2 T3 VSSA sky130_fd_pr__res_high_po w=40 l=1.78
 Xr4 T3 T4 VSSA sky130_fd_pr__res_high_po w=40 l=1.78

@@ -51,14 +51,24 @@ def test_pattern_puts_every_code_on_both_slice_types():
 
 
 def test_windows_lie_on_the_side_of_the_tap_that_the_code_moves_to():
-    for k, (code, (low, high)) in enumerate(zip(pattern(), windows(pattern())), 1):
+    for k, (code, (low, high)) in enumerate(zip(pattern(), windows(pattern(), [0] * 31)), 1):
         tap = VREFN + k * LSB
         assert (low > tap) if code > 0 else (high < tap)
 
 
+def test_windows_start_from_the_production_code_threshold():
+    production = [0] * 31
+    production[2] = -1
+    production[5] = 2
+    plain, moved = windows(pattern(), [0] * 31), windows(pattern(), production)
+    assert moved[2][0] - plain[2][0] == pytest.approx(MAGNITUDES_MV[1] * 1e-3)
+    assert moved[5][1] - plain[5][1] == pytest.approx(-MAGNITUDES_MV[2] * 1e-3)
+    assert moved[0] == plain[0]
+
+
 def test_judge_finds_a_threshold_that_moved_the_wrong_way():
     codes = pattern()
-    points = staircase(codes)
+    points = staircase(codes, [0] * 31)
     thresholds = [VREFN + k * LSB + np.sign(code) * MAGNITUDES_MV[abs(code)] * 1e-3 for k, code in enumerate(codes, 1)]
     thresholds[4] = VREFN + 5 * LSB - MAGNITUDES_MV[7] * 1e-3
     words = [[volts > threshold for threshold in thresholds] for volts, _, _ in points]

@@ -181,24 +181,28 @@ record, and the second revision of the plan was read against it.
      - serious
      - The replica's share of the step below 5 % at 3 sigma.
      - stretch rows trim_step_spread_p and trim_step_spread_n. Not met: eight-unit replica
-       devices bring the spread to about 11 % sigma (``signoff/pending``, replica_offset).
+       devices bring the spread to 12 % to 14 % sigma (``signoff/pending``, replica_offset).
    * - The slow ramp puts slices 7 to 10 9 mV to 15 mV high and slices 25 to 31 low, an error
        that no slice trim can reach.
      - serious
      - Found with probes of H, the taps and the preamp outputs at the latch edge: the preamps
        were released into the held node's swing while the bottom plate floated, and the
        ladder's slowest mode had not settled at the latch. The preamps are now released once
-       PHI_B has returned high, the latch clock follows, and the ladder segments are 25 ohm
-       (design notes).
+       PHI_B has returned high, the latch clock follows, and the ladder segments are 25 ohm.
+       With the drawn slices the thresholds sat 2 mV to 10 mV high again, most of it in the
+       PMOS-input preamps' outputs at the latch edge, and the ladder's first and top
+       segments were refitted to the thresholds that probes of the core gave (design notes).
      - rows ramp_code_errors and ramp_missing_codes at tt.
    * - A converter record costs 26 to 28 core-minutes and CI 270 core-minutes.
      - serious
      - A record at most 15 core-minutes, found by profiling one cycle.
      - CI prints its simulation core-minutes and wall time. Not met: the encoder now runs in
-       Icarus after the transient, which takes the XSPICE devices out, but the record keeps
-       trtol=1 because the default of 7 moved 3 to 7 sine codes; a cycle holds about 246
-       accepted points, 130 of them in the 1.5 ns after the rising edge, and device
-       evaluation takes 79 % of the time (design notes; ``signoff/pending``, run_budget).
+       Icarus after the transient, which takes the XSPICE devices out, and the records run
+       at trtol=3 with device bypass, which gave the same codes as trtol=1 on the ramp and
+       the sine at tt (the default of 7 moved 3 to 7 sine codes), but a record on the drawn
+       slices still takes about 35 core-minutes; a cycle holds about 246 accepted points at
+       trtol=1, 130 of them in the 1.5 ns after the rising edge, and device evaluation takes
+       most of the time (design notes; ``signoff/pending``, run_budget).
    * - The th bench with 31 whole slices as load would run past 30 minutes.
      - serious
      - The th bench loads H with the slices' front ends only.

@@ -16,27 +16,27 @@ The sampler is a bootstrapped NMOS switch with bottom-plate sampling onto 0.8 pF
 
 ## Results
 
-Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and every transistor bench simulates their extraction. The drawn-slice figures below are from the CI sign-off run of commit 875f063 on a clean clone with an empty HOME (`signoff run signoff/nelta.toml`, corners tt, ss_cold, ss_hot and ff_hot) where its runs had ended when this was written, and otherwise from the `signoff sim` runs named. The schematic column is the CI run of commit 21065e9, before the layout, the graded trim and the production codes.
+Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and every transistor bench simulates their extraction. The drawn-slice figures below are from the CI sign-off run of commit 12aca9d on a clean clone with an empty HOME (`signoff run signoff/nelta.toml`, corners tt, ss_cold, ss_hot and ff_hot). The schematic column is the CI run of commit 21065e9, before the layout, the graded trim and the production codes.
 
 | Row | Limit | Schematic, worst corner (CI of 21065e9) | Drawn slices, tt | Drawn slices, worst corner | Bench |
 |---|---|---|---|---|---|
-| Track-and-hold SFDR, 0.8 Vpp at 96.875 MHz | at least 40 dB | 47.2 dB (ff_hot) | 56.1 dB | 52.9 dB (ff_hot) | th, CI of 875f063 |
-| Comparator delay, 12.5 mV overdrive | at most 1.5 ns | 0.57 ns (ss_cold) | 0.94 ns | 1.31 ns (ss_cold) | comparator, CI of 875f063 |
-| Comparator delay, drawn slices alone | at most 1.5 ns | not drawn | 0.93 ns | 1.32 ns (ss_cold) | slice, `signoff run signoff/nelta_slice.toml` before CI |
-| Trim span in each direction | at least 30 mV | 37.8 mV (ss_hot) | 37.8 mV | 36.3 mV (ss_hot) | trim, CI of 875f063 |
-| Offset after trim, PMOS slice, 3 sigma of 40 samples | within 6 mV | -6.6 mV (ff_hot), no value at ss_cold | -4.3/+3.7 mV | -4.8/+5.0 mV (ss_cold, 39 samples) | trim, CI of 875f063 |
-| Offset after trim, NMOS slice, 3 sigma of 40 samples | within 6 mV | +6.1 mV (tt), no value at ss_cold | -4.2/+5.6 mV | -5.4/+5.2 mV (ff_hot) | trim, CI of 875f063 |
-| Bias current 2 us after a 1 us supply ramp | 0.98 to 1.02 | 1.00 | 1.00 (unchanged block) | 1.00 | startup |
-| Codes absent from the 128-sample ramp, ramp samples off the ideal quantizer | 0 and 0 | 0 and 0 (tt) | 0 and 8 (not met), CI of 875f063 | | ramp |
-| Sine samples off the ideal quantizer, codes absent from the sine | 0 and 0 | 0 and 0 (tt) | 0 and 0 on an earlier cut of the drawn slices | | sine, `signoff sim` before CI |
-| Largest code error, 128-sample sine | at most 1 LSB | 1 LSB (all) | 1 LSB on that earlier cut | not known yet | sine |
-| Analog power, ladder included | at most 16 mW | 6.97 mW (tt) | 11.2 mW on that earlier cut | | sine |
-| Trim-wiring run (own row) | 0 slices | not built | not met: 7 slices (PMOS-input at codes +3 and -3), CI of 875f063 | | wiring |
-| Encoder late-slice check (own row) | 0 misses | 0 | 0 (logic, unchanged) | | encoder_late |
+| Track-and-hold SFDR, 0.8 Vpp at 96.875 MHz | at least 40 dB | 47.2 dB (ff_hot) | 56.4 dB | 53.3 dB (ff_hot) | th |
+| Comparator delay, 12.5 mV overdrive | at most 1.5 ns | 0.57 ns (ss_cold) | 0.98 ns | 1.41 ns (ss_cold) | comparator |
+| Comparator delay, drawn slices alone | at most 1.5 ns | not drawn | 0.93 ns | 1.32 ns (ss_cold) | slice (`signoff/nelta_slice.toml`) |
+| Trim span in each direction | at least 30 mV | 37.8 mV (ss_hot) | 38.2 mV | 36.5 mV (ss_hot) | trim |
+| Offset after trim, PMOS slice, 3 sigma of 40 samples | within 6 mV | -6.6 mV (ff_hot), no value at ss_cold | -3.4/+2.8 mV | -4.3/+4.3 mV (ff_hot) | trim |
+| Offset after trim, NMOS slice, 3 sigma of 40 samples | within 6 mV | +6.1 mV (tt), no value at ss_cold | -5.1/+5.7 mV | -5.5/+5.9 mV (ff_hot) | trim |
+| Bias current 2 us after a 1 us supply ramp | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | startup |
+| Codes absent from the 128-sample ramp, ramp samples off the ideal quantizer | 0 and 0 | 0 and 0 (tt) | 0 and 0 | | ramp |
+| Sine samples off the ideal quantizer, codes absent from the sine | 0 and 0 | 0 and 0 (tt) | 0 and 0 | | sine |
+| Largest code error, 128-sample sine | at most 1 LSB | 1 LSB (all) | 1 LSB | 1 LSB (every corner) | sine |
+| Analog power, ladder included | at most 16 mW | 6.97 mW (tt) | 12.3 mW | | sine |
+| Trim-wiring run (own row) | 0 slices | not built | 0 | | wiring |
+| Encoder late-slice check (own row) | 0 misses | 0 | 0 (logic) | | encoder_late |
 
-Eight ramp samples fall one code off the ideal quantizer at tt, because the drawn slices' wiring on H moved the held value and the ladder's end segments were fitted before the layout (open item). The sine at ss_hot and ff_hot stays within 1 LSB (CI of 875f063). The trim-wiring run fails on the seven PMOS-input slices that carry codes +3 and -3: it judges each moved threshold from the ideal one, and the drawn PMOS-input slices sit several mV high at code 0, so their windows must be taken from each slice's own code-0 threshold (open item). The offset rows still stand open: at ss_cold one of the 40 trim samples (sample 9) finds no threshold at code -7 at the corner within 102 mV of where it is expected, so the row has no value there, although the other 39 samples hold within 5.2 mV. The regeneration time constant, a stretch row, is 175 ps at ss_cold on the drawn slices against 50 ps. The analog power rose from 6.97 mW because the replica preamps are now eight units each (+1.45 mW) and the clock generator drives the drawn slices' phase rails (2.8 mW at tt in its bench). The model rows, the encoder's bench, reset test and flow rows, and the encoder power are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
+The trim and comparator benches of this commit still hold the tap voltages of the ladder before its refit, so the offsets after trim are taken about points 6.3 mV (PMOS-input) and 6.1 mV (NMOS-input) above the refitted taps 15 and 16, and the comparator delay is measured with 3.8 mV and 3.5 mV of overdrive on its slow side instead of 12.5 mV (open item bench_taps). The offset rows are met at every corner with all 40 samples run. These are new mismatch draws: the ladder lost a resistor, so the same seed now draws other values, and the draw that ended its run at ss_cold in the previous release (an NMOS-input slice whose code -7 threshold at ss_cold falls where its tail has lost headroom) is absent from them, not fixed. The NMOS-input slice reads +5.94 mV at ff_hot, against 6 mV. The regeneration time constant, a stretch row, is 190 ps at ss_cold against 50 ps, the code-0 drift at ss_cold and ff_hot and the trim step at ss_cold and ff_hot miss the offset budget's stretch rows, and the replica preamps spread the step by 12 % to 14 % sigma. The analog power rose from 6.97 mW because the replica preamps are now eight units each (+1.45 mW) and the clock generator drives the drawn slices' phase rails (2.8 mW at tt in its bench). The model rows, the encoder's bench, reset test and flow rows, and the encoder power are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
 
-A 128-sample converter record on the drawn slices took about 60 minutes (one tt sine on an earlier cut of the drawn slices, on a shared machine), four times the planned 15 core-minutes, so CI on 8 cores takes well over the 45 minutes planned (the open item run_budget). The CI run of commit 875f063 was started on a clean clone with an empty HOME and had passed `make test`, built the layout and finished the th, comparator and trim runs when this was written; its converter records were still running.
+The sines at the other corners stay within 1 LSB (2 samples off the ideal quantizer at ss_hot and at ff_hot, none at ss_cold, SNDR 31.4 dB to 31.7 dB), and the analog power reaches 16.2 mW at ff_hot, where the specification states power at typical only. CI took 62 minutes of wall time on 8 cores and 384 simulation core-minutes (trim 150, sine 139, ramp 34, th 32, wiring 20, comparator 7), over the 45 minutes and 320 core-minutes planned and the house limit of 240 (open item run_budget). A converter record now takes 33 to 37 minutes of one core, its search included.
 
 ## Ports
 
@@ -51,7 +51,7 @@ A 128-sample converter record on the drawn slices took about 60 minutes (one tt 
 | TRIM[123:0] | in | Static trim codes from fuses, slice k (1 to 31) at TRIM[4k-1:4k-4] |
 | D[4:0] | out | Binary output code, valid after the rising CLK edge that follows the sample |
 
-Each trim code is sign and magnitude. Bit 3 set raises the slice's threshold and bit 3 clear lowers it, in both slice types. Bits 2:0 select one of eight graded magnitudes, 0, 1, 2, 3, 4.5, 6.5, 9.5 and 11.5 units of about 3.4 mV (PMOS-input) and 4.0 mV (NMOS-input) at the input on the drawn slices (tt, mean of 40 samples in the trim bench of the CI run of commit 875f063).
+Each trim code is sign and magnitude. Bit 3 set raises the slice's threshold and bit 3 clear lowers it, in both slice types. Bits 2:0 select one of eight graded magnitudes, 0, 1, 2, 3, 4.5, 6.5, 9.5 and 11.5 units of about 3.6 mV (PMOS-input) and 4.0 mV (NMOS-input) at the input on the drawn slices (tt, mean of 40 samples in the trim bench of the CI run of commit 12aca9d).
 
 ## Layout of the repository
 
@@ -74,7 +74,7 @@ The project needs ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout (with it
 On a fresh machine of this kind, two commands do all the set-up that they need:
 
 - `make layout` draws both slices into `build/layout/`, which every bench needs, since the slices are simulated from their extraction.
-- `make convert` finds the production trim codes and converts the 128-sample 96.875 MHz sine on transistors at the typical corner (about an hour of one core) and prints the figures, the SNDR among them.
+- `make convert` finds the production trim codes and converts the 128-sample 96.875 MHz sine on transistors at the typical corner (about 35 minutes of one core) and prints the figures, the SNDR among them.
 - `make test` runs the tests of the measurement code and the netlist generator (this is the command that CI runs).
 
 `make bench-NAME CORNER=ss_cold` runs one bench at one corner (NAME is one of th, comparator, clkgen, trim, startup, ladder, ramp, sine), `make wiring` runs the trim-wiring run, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests, builds the layout and then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, each bench's run time, the simulation core-minutes and the wall time.

@@ -34,9 +34,9 @@ Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and 
 | Trim-wiring run (own row) | 0 slices | not built | 0 | | wiring |
 | Encoder late-slice check (own row) | 0 misses | 0 | 0 (logic) | | encoder_late |
 
-The trim and comparator benches of this commit still hold the tap voltages of the ladder before its refit, so the offsets after trim are taken about points 6.3 mV (PMOS-input) and 6.1 mV (NMOS-input) above the refitted taps 15 and 16, and the comparator delay is measured with 3.8 mV and 3.5 mV of overdrive on its slow side instead of 12.5 mV (open item bench_taps). The offset rows are met at every corner with all 40 samples run. These are new mismatch draws: the ladder lost a resistor, so the same seed now draws other values, and the draw that ended its run at ss_cold in the previous release (an NMOS-input slice whose code -7 threshold at ss_cold falls where its tail has lost headroom) is absent from them, not fixed. The NMOS-input slice reads +5.94 mV at ff_hot, against 6 mV. The regeneration time constant, a stretch row, is 190 ps at ss_cold against 50 ps, the code-0 drift at ss_cold and ff_hot and the trim step at ss_cold and ff_hot miss the offset budget's stretch rows, and the replica preamps spread the step by 12 % to 14 % sigma. The analog power rose from 6.97 mW because the replica preamps are now eight units each (+1.45 mW) and the clock generator drives the drawn slices' phase rails (2.8 mW at tt in its bench). The model rows, the encoder's bench, reset test and flow rows, and the encoder power are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
+The trim and comparator benches of this commit still hold the tap voltages of the ladder before its refit, so the offsets after trim are taken about points 6.3 mV (PMOS-input) and 6.1 mV (NMOS-input) above the refitted taps 15 and 16, and the comparator delay is measured with 3.8 mV and 3.5 mV of overdrive on its slow side instead of 12.5 mV (open item bench_taps). The offset rows are met at every corner with all 40 samples run. A trim run outside CI with the refitted taps written into the bench still met them at ff_hot, but one ss_cold sample (37) then ended without a value, so the rows are open again once the bench is mended. These are new mismatch draws: the ladder lost a resistor, so the same seed now draws other values, and the draw that ended its run at ss_cold in the previous release (an NMOS-input slice whose code -7 threshold at ss_cold falls where its tail has lost headroom) is absent from them, not fixed. The NMOS-input slice reads +5.94 mV at ff_hot, against 6 mV. The regeneration time constant, a stretch row, is 190 ps at ss_cold against 50 ps, the code-0 drift at ss_cold and ff_hot and the trim step at ss_cold and ff_hot miss the offset budget's stretch rows, and the replica preamps spread the step by 12 % to 14 % sigma. The analog power rose from 6.97 mW because the replica preamps are now eight units each (+1.45 mW) and the clock generator drives the drawn slices' phase rails (2.8 mW at tt in its bench). The model rows, the encoder's bench, reset test and flow rows, and the encoder power are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
 
-The sines at the other corners stay within 1 LSB (2 samples off the ideal quantizer at ss_hot and at ff_hot, none at ss_cold, SNDR 31.4 dB to 31.7 dB), and the analog power reaches 16.2 mW at ff_hot, where the specification states power at typical only. CI took 62 minutes of wall time on 8 cores and 384 simulation core-minutes (trim 150, sine 139, ramp 34, th 32, wiring 20, comparator 7), over the 45 minutes and 320 core-minutes planned and the house limit of 240 (open item run_budget). A converter record now takes 33 to 37 minutes of one core, its search included.
+The sines at the other corners stay within 1 LSB (2 samples off the ideal quantizer at ss_hot and at ff_hot, none at ss_cold, SNDR 31.4 dB to 31.7 dB), and the analog power reaches 16.2 mW at ff_hot, where the specification states power at typical only. CI took 62 minutes of wall time on 8 cores and 384 simulation core-minutes (trim 150, sine 139, ramp 34, th 32, wiring 20, comparator 7), over the 45 minutes and 320 core-minutes planned and the house limits of 35 minutes and 240 core-minutes (open item run_budget). A converter record now takes 33 to 37 minutes of one core, its search included.
 
 ## Ports
 

@@ -67,7 +67,7 @@ Each entry is a design failure met while building the converter, with its cause 
 - **Records at trtol=3 with device bypass.** A 35 ns profile of the tt sine on the drawn slices (rusage all) gave 1712 accepted and 640 rejected time points, 8362 Newton iterations and 159 s of transient, 118 s of it in device evaluation. trtol=3 alone took it to 1112 and 344 points and 100 s, and bypass alone to 137 s. Full tt sine records on the netlist before the ladder refit gave the same 128 codes and figures at trtol=3, with bypass and with both (34 minutes with both, about 51 minutes at trtol=1 by the profile). The ramp of that netlist with both read two samples one code lower, each 1/8 LSB above its threshold and so inside the 0.25 LSB guard band, with the same figures. On the final netlist the ramp and the sine at tt gave the same 128 codes with both settings as at trtol=1, and the same figures but the analog power (sine 31.52 dB and 66 ps, power 12.330 against 12.325 mW; ramp power 12.037 against 12.031 mW; `signoff sim`, before CI). The converter records and the trim-wiring run now use trtol=3 and bypass, while the search deck keeps its own settings. The trim bench keeps its settings too. Both options together gave the same figures on one tt sample but no gain, because its cost lies in the 10 ps step limit, and a 50 ps limit, which ran the sample a third faster, moved its offsets by 0.2 mV to 0.5 mV.
 - **Converter runs at trim code 0.** The ramp and sine now find the production codes first: one deck holds all 31 slices, each held at its own nominal tap, and five one-cycle decisions for all slices at once bisect the code and keep the nearer of the two that bracket the tap, at 27 C and 1.8 V. The codes are printed in the log and applied to the record at the corner. A check with held inputs moved by +10 mV and -7 mV gave the codes expected.
 - **Trim-wiring run failed on the drawn PMOS-input slices.** With +7 and -3 on alternate odd slices and -7 and +3 on alternate even ones, the run first bracketed each moved threshold between 0.35 and 1.65 moves from the ideal threshold. In the CI run of commit 875f063 the seven PMOS-input slices at codes +3 and -3 still read low at the upper edge of their windows, so each threshold lay above its window, while the NMOS-input slices and every slice at +7 and -7 passed. The drawn PMOS-input slices sit one code high at code 0 (the production search gives them -1 at tt), and their thresholds in the core sat 6 mV to 10 mV high (next item), so a move judged from the ideal threshold carried both. The run now runs the production search first and takes as each window's origin the slice's threshold under its production code, which the ramp holds within 0.25 LSB of the ideal one, and the ladder was refitted. It then passed on all 31 slices (`signoff sim ... wiring --corner tt`, before CI).
-- **Ramp thresholds 2 mV to 10 mV high on the drawn slices.** The CI ramp of commit 875f063 at tt had 8 samples off the ideal quantizer: every threshold but slice 19's lay at least 3.1 mV high, and slices 7 to 14 more than 9.4 mV high. Three probe runs of the core at tt with the production codes (decks outside the repository) parked the input on the ideal thresholds of the odd slices, and then 0, 4, 8 and 12 mV above those of 14 slices and 2 to 14 mV above those of four more, with H, the taps and the preamp outputs saved at the latch edge. H then sat 1.2 mV (slice 1) to 4.7 mV (mid-scale) below the tap, and the taps themselves 0.4 mV to 2.3 mV above their DC values. The larger part was in the preamps. With H at the tap, the outputs of a PMOS-input preamp still differed by about 15 mV at the latch edge and those of an NMOS-input preamp by about 4 mV, while the latches with their production codes decided at about 7 mV (PMOS-input, code -1), 12 mV (NMOS-input, code -1) and 2.4 mV (NMOS-input, code 0) of output difference, and the preamp gain at the latch edge was 1.43 (PMOS-input) and 2.6 to 2.8 (NMOS-input). Interpolating the preamp outputs to the point where T changed gave thresholds 6.3 mV (slice 1) to 10.1 mV (slice 11) high for the PMOS-input slices and 2.1 mV to 5.5 mV high for the NMOS-input ones. The slice-level search deck, whose held inputs come from 50 ohm on 1 pF, was not probed the same way. The likely cause is that H floats on the sampling capacitor in the core, so the preamps' release kick stays on it while the preamp outputs are still settling; no run has confirmed it. A later latch clock would give the preamps more time, but it adds to cmp_delay, which is 1.31 ns at ss_cold against 1.5 ns, so the ladder takes the error up, as it already did the T/H's gain and offset. Its bottom end segment is gone, the first segment is 0.8 of a unit (w=40 l=1.14) and the top end segment 0.52 (w=80 l=1.91), which moves the taps by -9.3 mV at T1 to -3.0 mV at T31 (ladder bench at tt, tap_error_mv now -4.44 mV to -13.56 mV). The fit leaves -2.8 mV to +3.3 mV on the probed slices, the PMOS-input slices near mid-scale high and NMOS-input slices 16 to 19, which carry code -1, low. The ramp at tt then had no sample off the ideal quantizer and no missing code, and only slice 1 read more than 3.1 mV low (`signoff sim ... ramp --corner tt`, before CI). The systematic offset of the PMOS-input slices in the core itself is not removed. The trim and comparator benches were left holding the old taps 15 and 16 (the trim bench's 0.77264 V and 0.79713 V, the comparator bench's steps about 0.775 V and 0.8 V), 6.3 mV and 6.1 mV above the refitted ones, which agrees with the mean offset before trim at tt moving from +2.3 mV and -1.2 mV to -3.0 mV and -7.1 mV (CI runs of commits 875f063 and 12aca9d, on different mismatch draws), and the comparator's worst delay at ss_cold rose from 1.31 ns to 1.41 ns. Both must take their taps from the nominal ladder (open item).
+- **Ramp thresholds 2 mV to 10 mV high on the drawn slices.** The CI ramp of commit 875f063 at tt had 8 samples off the ideal quantizer: every threshold but slice 19's lay at least 3.1 mV high, and slices 7 to 14 more than 9.4 mV high. Three probe runs of the core at tt with the production codes (decks outside the repository) parked the input on the ideal thresholds of the odd slices, and then 0, 4, 8 and 12 mV above those of 14 slices and 2 to 14 mV above those of four more, with H, the taps and the preamp outputs saved at the latch edge. H then sat 1.2 mV (slice 1) to 4.7 mV (mid-scale) below the tap, and the taps themselves 0.4 mV to 2.3 mV above their DC values. The larger part was in the preamps. With H at the tap, the outputs of a PMOS-input preamp still differed by about 15 mV at the latch edge and those of an NMOS-input preamp by about 4 mV, while the latches with their production codes decided at about 7 mV (PMOS-input, code -1), 12 mV (NMOS-input, code -1) and 2.4 mV (NMOS-input, code 0) of output difference, and the preamp gain at the latch edge was 1.43 (PMOS-input) and 2.6 to 2.8 (NMOS-input). Interpolating the preamp outputs to the point where T changed gave thresholds 6.3 mV (slice 1) to 10.1 mV (slice 11) high for the PMOS-input slices and 2.1 mV to 5.5 mV high for the NMOS-input ones. The slice-level search deck, whose held inputs come from 50 ohm on 1 pF, was not probed the same way. The likely cause is that H floats on the sampling capacitor in the core, so the preamps' release kick stays on it while the preamp outputs are still settling; no run has confirmed it. A later latch clock would give the preamps more time, but it adds to cmp_delay, which is 1.31 ns at ss_cold against 1.5 ns, so the ladder takes the error up, as it already did the T/H's gain and offset. Its bottom end segment is gone, the first segment is 0.8 of a unit (w=40 l=1.14) and the top end segment 0.52 (w=80 l=1.91), which moves the taps by -9.3 mV at T1 to -3.0 mV at T31 (ladder bench at tt, tap_error_mv now -4.44 mV to -13.56 mV). The fit leaves -2.8 mV to +3.3 mV on the probed slices, the PMOS-input slices near mid-scale high and NMOS-input slices 16 to 19, which carry code -1, low. The ramp at tt then had no sample off the ideal quantizer and no missing code, and only slice 1 read more than 3.1 mV low (`signoff sim ... ramp --corner tt`, before CI). The systematic offset of the PMOS-input slices in the core itself is not removed. The trim and comparator benches were left holding the old taps 15 and 16 (the trim bench's 0.77264 V and 0.79713 V, the comparator bench's steps about 0.775 V and 0.8 V), 6.3 mV and 6.1 mV above the refitted ones, which agrees with the mean offset before trim at tt moving from +2.3 mV and -1.2 mV to -3.0 mV and -7.1 mV (CI runs of commits 875f063 and 12aca9d, on different mismatch draws), and the comparator's worst delay at ss_cold rose from 1.31 ns to 1.41 ns. Both must take their taps from the nominal ladder (open item). A trim run outside CI with the refitted taps (0.76631 V and 0.79100 V) written into the bench met both offset rows at ff_hot (PMOS-input -4.4/+5.1 mV, NMOS-input -4.1/+3.9 mV at 3 sigma), but at ss_cold sample 37 ended without a value: at code 0, 27 C and 1.8 V the search found no threshold within 102 mV of the tap after a transient that did not converge. The cause was not looked into.
 
 ## Crossed corners
 

@@ -61,9 +61,9 @@ Each entry is a design failure met while building the converter, with its cause 
 - **Offset-trim drive past the rails, and then slow in track.** At ff_hot the th bench showed 1.99 V across the drive's PMOS, because H's step when track resumes reached trim_drive through Ctrim and pushed it below VSSA (the first cut had 1.990 V there too). A 40 fF capacitor from trim_drive to VSSA divides that step by three and brought the worst device to 1.976 V. With the pull-down left at W=0.5, trim_drive then fell so slowly in track that it dragged H through Ctrim, and the th bench's bandwidth step read a negative bandwidth at ss_cold and ss_hot (CI run of commit bab0ead). The pull-down devices are now W=1.5, which gives 2.18 GHz at ss_cold and 2.26 GHz at ff_hot with every device within 1.98 V (th bench, signoff sim).
 - **Trim step and ss_cold trim samples after the later release (not fixed).** With 0.27 ns to 0.46 ns between release and latch, where the first cut left about 0.7 ns, the preamp has less gain at the latch edge, so the finger step referred to the input grew to 5.8 mV at tt (40.7 mV over seven steps). The NMOS slice's offset after trim then reads +6.1 mV at 3 sigma at tt, where the first cut was within 5.2 mV, because rounding dominates. At ss_cold five of 40 trim samples now end with a search transient that stops at its first time point, where two did before (CI runs of commits bab0ead and 21065e9). The cause of those stops is not found yet. The graded magnitudes of the offset budget are the planned fix for the rounding, and both rows stay open.
 - **Sine record misses a code at tt.** The phase of the 128-sample sine was first chosen for a sampling instant 95 ps after the CLK crossing, and the records fit 46 ps and, after the release change, 60 ps. 62 cycles in 128 samples leave 64 distinct phases for 32 codes, so the best phase gives the shallowest code a sample only 0.19 LSB deep, and a fitted delay 10 ps off gives 0.1 LSB. The stimulus now picks the phase by the depth of the shallowest code over the fitted delay plus and minus 10 ps, and the sine uses the phase for 60 ps.
-- **Solver settings that were tried and rejected.** XSPICE devices make ngspice cut trtol from 7 to 1, which doubles the accepted time points of a record. With xtrtol=7 a record ran 1.7 times faster, but the analog solver then rejects steps after the encoder's inputs have already been passed to Icarus, which cannot go back in time ('time reversal' in the log), and the ramp read 15 code errors with errors of up to 6 LSB. Device bypass (option bypass=1) ran a record about 1.2 times faster and gave the same 128 ramp codes, but one sine code differed (a sample within the guard band). Neither is used. A 60 ns profile of the final tt sine (rusage all) gives 2918 accepted and 982 rejected time points and 14097 Newton iterations, and 128 s of its 164 s of transient go to device evaluation, so the record's cost is set by trtol=1 and the device count, not by the solver's matrix work. The converter's operating point now starts from nodesets, which took it from 3256 Newton iterations to 735 (60 ns profiles of the tt sine, first cut and final netlists).
+- **Solver settings that were tried and rejected.** XSPICE devices make ngspice cut trtol from 7 to 1, which doubles the accepted time points of a record. With xtrtol=7 a record ran 1.7 times faster, but the analog solver then rejects steps after the encoder's inputs have already been passed to Icarus, which cannot go back in time ('time reversal' in the log), and the ramp read 15 code errors with errors of up to 6 LSB. Device bypass (option bypass=1) ran a record about 1.2 times faster and gave the same 128 ramp codes, but one sine code differed (a sample within the guard band). Neither was used then; bypass came back later with trtol=3 (below). A 60 ns profile of the final tt sine (rusage all) gives 2918 accepted and 982 rejected time points and 14097 Newton iterations, and 128 s of its 164 s of transient go to device evaluation, so the record's cost is set by trtol=1 and the device count, not by the solver's matrix work. The converter's operating point now starts from nodesets, which took it from 3256 Newton iterations to 735 (60 ns profiles of the tt sine, first cut and final netlists).
 - **Two trim samples fail at ss_cold.** With W=6 input pairs, samples 13 and 20 at ss_cold end with a failed search transient (the operating point of one decision does not converge), so both offset rows have no value there. The bench now stops such a run at once, where it first kept widening its search window until the time-out. An .ic on the SR latch outputs replaced the nodeset, which had let one tt sample start with Q high and end its transient at once.
-- **The encoder in the transient forced trtol=1.** Every XSPICE device makes ngspice cut trtol from 7 to 1. The converter decks now save T1 to T31, and the encoder RTL runs afterwards in Icarus on the thermometer lines as they stand at each rising CLK crossing, which is where the register took them through the old bridges. On one record of a frozen netlist the replay gave all 128 codes and every figure of the XSPICE structure (1801 against 1899 CPU seconds). With the XSPICE devices gone, trtol 7 halves a record's cost but moved 3 to 7 of the 128 sine codes (one sample read 2 LSB high because slices 25 and 27 both decided wrongly), and gear integration took more points, so the records set trtol=1 themselves. A cycle holds about 246 accepted points, 130 of them in the 1.5 ns after the rising edge and 68 around the falling edge, and device evaluation takes 79 % of the time. Leaving tmax out of `tran` held the step at tstep (20 ps), so every run gives it.
+- **The encoder in the transient forced trtol=1.** Every XSPICE device makes ngspice cut trtol from 7 to 1. The converter decks now save T1 to T31, and the encoder RTL runs afterwards in Icarus on the thermometer lines as they stand at each rising CLK crossing, which is where the register took them through the old bridges. On one record of a frozen netlist the replay gave all 128 codes and every figure of the XSPICE structure (1801 against 1899 CPU seconds). With the XSPICE devices gone, trtol 7 halves a record's cost but moved 3 to 7 of the 128 sine codes (one sample read 2 LSB high because slices 25 and 27 both decided wrongly), and gear integration took more points, so the records set trtol=1 themselves, until trtol=3 with bypass gave the same codes (below). A cycle holds about 246 accepted points, 130 of them in the 1.5 ns after the rising edge and 68 around the falling edge, and device evaluation takes 79 % of the time. Leaving tmax out of `tran` held the step at tstep (20 ps), so every run gives it.
 - **Records at trtol=3 with device bypass.** A 35 ns profile of the tt sine on the drawn slices (rusage all) gave 1712 accepted and 640 rejected time points, 8362 Newton iterations and 159 s of transient, 118 s of it in device evaluation. trtol=3 alone took it to 1112 and 344 points and 100 s, and bypass alone to 137 s. Full tt sine records on the netlist before the ladder refit gave the same 128 codes and figures at trtol=3, with bypass and with both (34 minutes with both, about 51 minutes at trtol=1 by the profile). The ramp of that netlist with both read two samples one code lower, each 1/8 LSB above its threshold and so inside the 0.25 LSB guard band, with the same figures. On the final netlist the ramp and the sine at tt gave the same 128 codes with both settings as at trtol=1, and the same figures but the analog power (sine 31.52 dB and 66 ps, power 12.330 against 12.325 mW; ramp power 12.037 against 12.031 mW; `signoff sim`, before CI). The converter records and the trim-wiring run now use trtol=3 and bypass, while the search deck keeps its own settings. The trim bench keeps its settings too. Both options together gave the same figures on one tt sample but no gain, because its cost lies in the 10 ps step limit, and a 50 ps limit, which ran the sample a third faster, moved its offsets by 0.2 mV to 0.5 mV.
 - **Converter runs at trim code 0.** The ramp and sine now find the production codes first: one deck holds all 31 slices, each held at its own nominal tap, and five one-cycle decisions for all slices at once bisect the code and keep the nearer of the two that bracket the tap, at 27 C and 1.8 V. The codes are printed in the log and applied to the record at the corner. A check with held inputs moved by +10 mV and -7 mV gave the codes expected.
 - **Trim-wiring run failed on the drawn PMOS-input slices.** With +7 and -3 on alternate odd slices and -7 and +3 on alternate even ones, the run first bracketed each moved threshold between 0.35 and 1.65 moves from the ideal threshold. In the CI run of commit 875f063 the seven PMOS-input slices at codes +3 and -3 still read low at the upper edge of their windows, so each threshold lay above its window, while the NMOS-input slices and every slice at +7 and -7 passed. The drawn PMOS-input slices sit one code high at code 0 (the production search gives them -1 at tt), and their thresholds in the core sat 6 mV to 10 mV high (next item), so a move judged from the ideal threshold carried both. The run now runs the production search first and takes as each window's origin the slice's threshold under its production code, which the ramp holds within 0.25 LSB of the ideal one, and the ladder was refitted. It then passed on all 31 slices (`signoff sim ... wiring --corner tt`, before CI).

@@ -96,7 +96,7 @@ Xload12 vdda 0 h t12 vbp phi_r th_load_p
 Xload13 vdda 0 h t13 vbp phi_r th_load_p
 Xload14 vdda 0 h t14 vbp phi_r th_load_p
 Xload15 vdda 0 h t15 vbp phi_r th_load_p
-Xload16 vdda 0 h t16 vbn phi_rb th_load_n
+Xload16 vdda 0 h t16 vbp phi_r th_load_p
 Xload17 vdda 0 h t17 vbn phi_rb th_load_n
 Xload18 vdda 0 h t18 vbn phi_rb th_load_n
 Xload19 vdda 0 h t19 vbn phi_rb th_load_n

@@ -860,11 +860,11 @@ proc build {} {
     }
 
     # ARRAY
-    # Fifteen PMOS-input slices then sixteen NMOS-input slices at one pitch.
+    # Sixteen PMOS-input slices then fifteen NMOS-input slices at one pitch.
     load nelta_slice_array -silent
     box 0 0 0 0
     for {set k 0} {$k < 31} {incr k} {
-        set cell [expr {$k < 15 ? "nelta_slice_p" : "nelta_slice_n"}]
+        set cell [expr {$k < 16 ? "nelta_slice_p" : "nelta_slice_n"}]
         box [iu [expr {$k * $width}]] 0 [iu [expr {$k * $width}]] 0
         getcell $cell
         move to [iu [expr {$k * $width}]] 0

@@ -20,7 +20,7 @@ MAGNITUDES_MV = tuple(round(units * UNIT_MV, 3) for units in UNITS)
 
 
 def slice_type(k):
-    return "nelta_slice_p" if k <= 15 else "nelta_slice_n"
+    return "nelta_slice_p" if k <= 16 else "nelta_slice_n"
 
 
 def code_move(variable, magnitudes):
@@ -69,7 +69,7 @@ def search_deck(header, netlist, magnitudes=MAGNITUDES_MV):
         "* Each slice has its own held input from 50 ohm on 1 pF, and drives the encoder's input load.",
     ]
     for k in ks:
-        side = "p" if k <= 15 else "n"
+        side = "p" if k <= 16 else "n"
         bits = " ".join(f"b{k}_{bit}" for bit in (3, 2, 1, 0))
         lines += [
             f"Vh{k} h{k}_source 0 0.8",

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 SLICES = 31
-PMOS_SLICES = 15
+PMOS_SLICES = 16
 TRIM_TAPS = {"TA_P": 7, "TB_P": 8, "TA_N": 23, "TB_N": 24}
 
 

@@ -35,9 +35,9 @@ XC1 TRP_P VSSA sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 XC2 TRM_P VSSA sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 XC3 TRP_N VSSA sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 XC4 TRM_N VSSA sky130_fd_pr__cap_mim_m3_1 W=15 L=15
-C1 TRP_P VSSA 20f $ wire estimate, 15 slices
-C2 TRM_P VSSA 20f $ wire estimate, 15 slices
-C3 TRP_N VSSA 20f $ wire estimate, 16 slices
-C4 TRM_N VSSA 20f $ wire estimate, 16 slices
+C1 TRP_P VSSA 20f $ wire estimate, 16 slices
+C2 TRM_P VSSA 20f $ wire estimate, 16 slices
+C3 TRP_N VSSA 20f $ wire estimate, 15 slices
+C4 TRM_N VSSA 20f $ wire estimate, 15 slices
 
 .ends nelta_trimref

@@ -9,6 +9,10 @@ nelta comparator slices: delay, regeneration, tail headroom, kick
 .param od=12.5m
 .param swing=200m
 
+* NOMINAL TAPS
+* The run starts with these and sets both from the ladder's operating point at the corner.
+.param tapp=0.79 tapn=0.816
+
 * SUPPLY
 vdda vdda 0 {vdd}
 
@@ -22,31 +26,33 @@ rclk clks clk 50
 xclk vdda 0 clk phib phit r rb l lb nelta_clkgen
 
 * PHASE LOADS
-* T/H on PHI_B and PHI_T, then 100 fF of wire and the 11 PMOS and 12 NMOS slices
+* T/H on PHI_B and PHI_T, then 100 fF of wire and the 12 PMOS and 11 NMOS slices
 * not placed here. A drawn slice loads its own latch clock with about 45 fF (rails
 * from the extraction, tail and reset gates), its own reset phase with 18 fF and
 * each of the other two phases with 10 fF of rail.
 cphib phib 0 100f
 cphit phit 0 100f
-cr r 0 418f
-crb rb 0 426f
-cl l 0 714f
-clb lb 0 702f
+cr r 0 426f
+crb rb 0 418f
+cl l 0 679f
+clb lb 0 737f
 
 * LADDERS
 * Each PMOS and NMOS slice pair has its own ladder, so that every tap carries
-* one slice as in the core and the cases do not kick each other.
+* one slice as in the core and the cases do not kick each other. The PMOS-input
+* slices sit on tap 16 and the NMOS-input ones on tap 17, the highest and lowest
+* taps of their types, where their tails have the least headroom.
 vrefp refp 0 1.2
 vrefn refn 0 0.4
-.subckt ladder refp refn t7 t8 t15 t16 t23 t24
+.subckt ladder refp refn t7 t8 t16 t17 t23 t24
 rp refp vp 1
 rn refn vn 1
 xl vp vn 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
 + t23 t24 t25 t26 t27 t28 t29 t30 t31 nelta_ladder
 c7 t7 0 5f
 c8 t8 0 5f
-c15 t15 0 5f
 c16 t16 0 5f
+c17 t17 0 5f
 c23 t23 0 5f
 c24 t24 0 5f
 .ends ladder
@@ -54,6 +60,7 @@ xlu refp refn t7 t8 tpu tnu t23 t24 ladder
 xld refp refn u7 u8 tpd tnd u23 u24 ladder
 xlk refp refn v7 v8 tpk tnk v23 v24 ladder
 xlj refp refn w7 w8 tpj tnj w23 w24 ladder
+xlh refp refn y7 y8 tph tnh y23 y24 ladder
 
 * TRIM REFERENCE
 * At code 0 every finger gate sits on TRM, so the reference still sets the latch bias.
@@ -62,10 +69,10 @@ xref vdda 0 vbn vbp t7 t8 t23 t24 trpp trmp trpn trmn nelta_trimref
 * HELD INPUT FROM 50 OHM
 * The previous sample has the opposite sign, so Q must change in the measured cycle.
 * The 50 ohm of the noise cases is silent, because the T/H noise is not the preamp's.
-vhpu hpus 0 pwl(0 {0.775-od} 4.5n {0.775-od} 4.6n {0.775+od})
-vhpd hpds 0 pwl(0 {0.775+od} 4.5n {0.775+od} 4.6n {0.775-od})
-vhnu hnus 0 pwl(0 {0.8-od} 4.5n {0.8-od} 4.6n {0.8+od})
-vhnd hnds 0 pwl(0 {0.8+od} 4.5n {0.8+od} 4.6n {0.8-od})
+vhpu hpus 0 pwl(0 {tapp-od} 4.5n {tapp-od} 4.6n {tapp+od})
+vhpd hpds 0 pwl(0 {tapp+od} 4.5n {tapp+od} 4.6n {tapp-od})
+vhnu hnus 0 pwl(0 {tapn-od} 4.5n {tapn-od} 4.6n {tapn+od})
+vhnd hnds 0 pwl(0 {tapn+od} 4.5n {tapn+od} 4.6n {tapn-od})
 rhpu hpus hpu 50 noisy=0
 rhpd hpds hpd 50
 rhnu hnus hnu 50 noisy=0
@@ -78,10 +85,10 @@ chnd hnd 0 1p
 * FLOATING INPUT FOR THE KICK
 * The switch opens at the second sampling edge of CLK and leaves H on 1 pF.
 vhold hold 0 pwl(0 {vdd} 5.99n {vdd} 6n 0)
-vhpk hpks 0 {0.775+swing}
-vhpj hpjs 0 {0.775-swing}
-vhnk hnks 0 {0.8+swing}
-vhnj hnjs 0 {0.8-swing}
+vhpk hpks 0 {tapp+swing}
+vhpj hpjs 0 {tapp-swing}
+vhnk hnks 0 {tapn+swing}
+vhnj hnjs 0 {tapn-swing}
 shpk hpks hpk hold 0 sample
 shpj hpjs hpj hold 0 sample
 shnk hnks hnk hold 0 sample
@@ -119,8 +126,8 @@ cqnj qnj 0 5f
 * fingers, whose difference the latch integrates. These cases are static, so the phases
 * keep their loads.
 vzhigh zhigh 0 {vdd}
-vzhp zhp 0 0.775
-vztp ztp 0 0.775
+vzhp zhp 0 {tapp}
+vztp ztp 0 {tapp}
 xpz vdda 0 zhp ztp trpp trmp vbn vbp 0 zhigh zhigh 0 0 0 0 0 qpz nelta_slice_p
 vzph xpz.outh 0 0.35 ac 1
 vzpt xpz.outt 0 0.35
@@ -130,8 +137,8 @@ vzpo1 xpz.o1 0 0
 vzpo2 xpz.o2 0 0
 hzp1 zp1 0 vzpx1 1k
 hzp2 zp2 0 vzpx2 1k
-vzhn zhn 0 0.8
-vztn ztn 0 0.8
+vzhn zhn 0 {tapn}
+vztn ztn 0 {tapn}
 xnz vdda 0 zhn ztn trpn trmn vbn vbp 0 zhigh zhigh 0 0 0 0 0 qnz nelta_slice_n
 vznh xnz.outh 0 1.5 ac 1
 vznt xnz.outt 0 1.5
@@ -141,6 +148,20 @@ vzno1 xnz.o1 0 {vdd}
 vzno2 xnz.o2 0 {vdd}
 hzn1 zn1 0 vznx1 1k
 hzn2 zn2 0 vznx2 1k
+
+* TAIL HEADROOM CASES
+* One slice of each type with its preamp released and its latch reset, as between
+* release and the latch clock, fed from its own supply so that the supply current is
+* the preamp tail's. H sits on its tap plus the sweep source, which carries no current.
+* The sweep of plus and minus 90 mV covers the NMOS-input slice's trim range of about
+* 46 mV and its 3-sigma offset before trim of about 38 mV, the larger of the two types
+* (CI run of commit 12aca9d).
+vddhp ddhp 0 {vdd}
+vddhn ddhn 0 {vdd}
+vhhp hhp tph 0
+vhhn hhn tnh 0
+xph ddhp 0 hhp tph trpp trmp vbn vbp 0 zhigh 0 zhigh 0 0 0 0 qph nelta_slice_p
+xnh ddhn 0 hhn tnh trpn trmn vbn vbp 0 zhigh 0 zhigh 0 0 0 0 qnh nelta_slice_n
 
 * LOAD COPIES AND THERMOMETER
 * The kit's res_high_po is silent in ngspice, so the thermal noise of the preamp
@@ -153,7 +174,20 @@ btemp celsius 0 v=temper
 
 .control
 set num_threads=1
-save vdda clk r l lb qpu qpd qnu qnd hpk hpj hnk hnj xpu.o1 xpu.o2 xpd.o1 xpd.o2 xnu.o1 xnu.o2 xnd.o1 xnd.o2 xpu.cs xnu.cs
+
+* TAPS FROM THE NOMINAL LADDER
+* The bench runs without mismatch, so every ladder copy is the nominal one.
+op
+let value = v(tpu)
+set tap16 = "$&value"
+let value = v(tnu)
+set tap17 = "$&value"
+echo "nominal taps at the corner: 16 at $tap16 V, 17 at $tap17 V"
+alterparam tapp = $tap16
+alterparam tapn = $tap17
+reset
+
+save vdda clk r l lb tpu tnu qpu qpd qnu qnd hpk hpj hnk hnj xpu.o1 xpu.o2 xpd.o1 xpd.o2 xnu.o1 xnu.o2 xnd.o1 xnd.o2 xpu.cs xnu.cs
 tran 1p 10n 0 2p
 linearize
 let half = vdda[0] / 2
@@ -233,6 +267,17 @@ let tail_vds_n = mean(v(xnu.cs) * amplify) / mean(amplify)
 print tail_vds_p
 print tail_vds_n
 
+* TAP CHECK
+* The held inputs were set from the operating point's taps. The taps the slices see
+* while they amplify must still be those, within the kicks of release and latch.
+let drift_p = abs(mean(v(tpu) * amplify) / mean(amplify) - $tap16)
+let drift_n = abs(mean(v(tnu) * amplify) / mean(amplify) - $tap17)
+let tap_drift_mv = 1000 * drift_p
+if drift_n > drift_p
+  let tap_drift_mv = 1000 * drift_n
+end
+print tap_drift_mv
+
 * KICK ON A FLOATING 1 PF HELD NODE
 * step from just after sampling to just before the latch clock, larger of the two signs
 let before = (time gt 6.01n) * (time lt 6.03n)
@@ -252,6 +297,32 @@ end
 print kick_p_uv
 print kick_n_uv
 
+* TAIL CURRENT OVER THE INPUT SPAN
+* Largest fall of the supply current of each headroom case, in percent of its value
+* with H on the tap. The sweep's middle point is the tap.
+destroy all
+setplot const
+save vddhp#branch vddhn#branch
+dc vhhp -0.09 0.09 0.005
+let tail = -i(vddhp)
+let middle = tail[18]
+let fall = 100 * (middle - vecmin(tail)) / middle
+set tail_fall_p = "$&fall"
+let current = 1e6 * middle
+set tail_p = "$&current"
+destroy all
+setplot const
+dc vhhn -0.09 0.09 0.005
+let tail = -i(vddhn)
+let middle = tail[18]
+let fall = 100 * (middle - vecmin(tail)) / middle
+set tail_fall_n = "$&fall"
+let current = 1e6 * middle
+set tail_n = "$&current"
+echo "preamp tail at the tap $tail_p uA in the PMOS slice, $tail_n uA in the NMOS slice"
+echo "tail_fall_p_pct = $tail_fall_p"
+echo "tail_fall_n_pct = $tail_fall_n"
+
 * PREAMP NOISE
 * Estimate from .noise, since the devices make no noise in a transient. CLK is
 * held high, so the preamps are released and the latches decided, with H at the
@@ -262,9 +333,9 @@ print kick_n_uv
 option sparse
 let high = vdda[0]
 alter vclk dc = high
-alter vhpu dc = 0.775
+alter vhpu dc = $tap16
 alter vhpu ac = 1
-alter vhnu dc = 0.8
+alter vhnu dc = $tap17
 alter vhnu ac = 1
 destroy all
 setplot const

@@ -56,9 +56,27 @@ Xpp_zero pdp_zero vbp_zero vdda_zero vdda_zero sky130_fd_pr__pfet_01v8 W=10 L=0.
 .ic v(vbn_zero)=0 v(xzero.gn)=0 v(xzero.gpn)={vdd} v(xzero.sn)=0
 .ic v(vbp_zero)={vdd} v(xzero.gp)={vdd} v(xzero.gnp)=0 v(xzero.sp)={vdd}
 
+* STEP COPIES
+* A 1 uA step into the gm device's gate node of one loop at 3 us, a tenth of the unit
+* current. The probe current then moves to a new value, and any overshoot past it is
+* the loop's ringing.
+Vsup_step sup_step 0 {vdd}
+Rsup_step sup_step vdda_step 1
+Xstep vdda_step 0 vbn_step vbp_step nelta_bias
+Etdn_step tdn_step 0 vdda_step 0 0.28
+Etdp_step tdp_step 0 vdda_step 0 0.6
+Xln_step tdn_step vbn_step 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={nload}
+Xlp_step tdp_step vbp_step vdda_step vdda_step sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m={nload}
+Vpn_step tdn_step pdn_step 0
+Xpn_step pdn_step vbn_step 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vpp_step pdp_step tdp_step 0
+Xpp_step pdp_step vbp_step vdda_step vdda_step sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Istep_n 0 xstep.gn pwl(0 0 3u 0 3.001u 1u)
+Istep_p xstep.gp 0 pwl(0 0 3u 0 3.001u 1u)
+
 .control
 set num_threads=1
-save vpn_ramp#branch vpp_ramp#branch vpn_steady#branch vpp_steady#branch
+save vpn_step#branch vpp_step#branch vpn_ramp#branch vpp_ramp#branch vpn_steady#branch vpp_steady#branch
 + vpn_zero#branch vpp_zero#branch vbn_zero vbp_zero vbn_steady vbp_steady
 + xsteady.sun xsteady.sup xsteady.gn xsteady.gp sup_steady vsup_steady#branch count
 tran 2n 10u
@@ -96,6 +114,24 @@ meas tran gate_n find v(xsteady.gn) at=10u > /dev/null
 meas tran kick_p find v(xsteady.sup) at=10u > /dev/null
 meas tran gate_p find v(xsteady.gp) at=10u > /dev/null
 
+* STEP RESPONSE
+* Overshoot past the final value over the step's size, for each loop. A second-order
+* loop with 60 degrees of phase margin overshoots by about 9 %.
+let after = time gt 3.001u
+let final = i(vpn_step)[length(time) - 1]
+meas tran before_n find i(vpn_step) at=2.99u > /dev/null
+let change = final - before_n
+let past = vecmax((i(vpn_step) - final) * after * ((change gt 0) - (change lt 0)))
+let ringing_n = past / abs(change)
+let step_n_pct = 100 * change / before_n
+let final = i(vpp_step)[length(time) - 1]
+meas tran before_p find i(vpp_step) at=2.99u > /dev/null
+let change = final - before_p
+let past = vecmax((i(vpp_step) - final) * after * ((change gt 0) - (change lt 0)))
+let ringing_p = past / abs(change)
+let step_p_pct = 100 * change / before_p
+echo "step response: VBN loop moves $&step_n_pct %, VBP loop $&step_p_pct %"
+
 let settled_n = in_ramp/in_steady
 let settled_p = ip_ramp/ip_steady
 let zero_n = in_zero/in_steady
@@ -106,6 +142,8 @@ let start_us = t_zero*1e6
 let kick_vgs_n = kick_n - gate_n
 let kick_vgs_p = gate_p - kick_p
 let bias_mw = (-idd_steady - v(count)[0]*ip_steady)*v(sup_steady)[0]*1e3
+echo "ringing_ratio = $&ringing_n"
+echo "ringing_ratio = $&ringing_p"
 echo "settled_ratio = $&settled_n"
 echo "settled_ratio = $&settled_p"
 echo "zero_start_ratio = $&zero_n"

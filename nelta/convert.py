@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import LEVELS, RecordError, ngspice
+from .bias import BIAS_NODES, bias_errors, settled_bias
 from .converter_post import measure
 from .records import read_wrdata
 from .search import run_search
@@ -14,8 +15,17 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 
-def expand(deck_path, header, netlist, codes):
-    """The bench deck with its includes from benches/ inlined, the run's models and cells, and the codes."""
+def bias_nodesets(settled):
+    """Nodesets that start the core's bias loops and trim references from their settled values."""
+    return [f".nodeset v(xcore.vbn)={settled['vbn']:.5f} v(xcore.vbp)={settled['vbp']:.5f}",
+            ".nodeset " + " ".join(f"v(xcore.{node})={settled[node]:.5f}" for node in BIAS_NODES[2:])]
+
+
+def expand(deck_path, header, netlist, codes, settled=None):
+    """The bench deck with its includes from benches/ inlined, the run's models and cells, and the codes.
+
+    With `settled`, the nodesets of the bias and trim references take those values.
+    """
     deck_path = Path(deck_path)
     title, *body = deck_path.read_text().splitlines()
     lines = [title, f'.include "{header}"', f'.include "{netlist}"']
@@ -25,6 +35,11 @@ def expand(deck_path, header, netlist, codes):
             for shared in (BENCHES / words[1]).read_text().splitlines():
                 if shared.strip().lower() == ".include ../spice/nelta_core.spice":
                     shared = f'.include "{ROOT / "spice" / "nelta_core.spice"}"'
+                if settled and shared.lower().startswith(".nodeset v(xcore.vbn)"):
+                    lines += bias_nodesets(settled)
+                    continue
+                if settled and shared.lower().startswith(".nodeset v(xcore.trp_p)"):
+                    continue
                 lines.append(shared)
             if words[1] == "converter.inc":
                 lines.append(".param " + " ".join(f"code{k}={code}" for k, code in enumerate(codes, 1)))
@@ -32,7 +47,27 @@ def expand(deck_path, header, netlist, codes):
             lines.append(line)
     if not any(line.startswith(".param code1=") for line in lines):
         raise RecordError(f"{deck_path} does not include converter.inc")
+    if settled and not any(line.startswith(".nodeset v(xcore.vbn)=") for line in lines):
+        raise RecordError(f"{deck_path} has no nodeset for the bias to start from")
     return "\n".join(lines) + "\n"
+
+
+def corner_bias(folder, header, netlist):
+    """The settled bias of the nominal die at the run's corner."""
+    try:
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise RecordError("SIGNOFF_VDD and SIGNOFF_TEMP must give the corner's supply and temperature") from None
+    return settled_bias(folder, header, netlist, vdd, temp)
+
+
+def check_start(text, settled):
+    """Fails a record whose bias and trim references at the first sample are away from the settled values."""
+    seen = {node: ngspice.printed(text, f"first_{node}") for node in BIAS_NODES}
+    errors = bias_errors(seen, settled)
+    if errors:
+        raise RecordError("the record did not start from the settled bias: " + "; ".join(errors))
+    return seen
 
 
 def main(argv=None):
@@ -45,11 +80,15 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
+        settled = corner_bias(folder, header, netlist)
         codes = run_search(folder, header, netlist)
         print("production codes, slices 1 to 31: " + " ".join(str(code) for code in codes))
         deck = folder / "converter.sp"
-        deck.write_text(expand(options.deck, header, netlist, codes))
+        deck.write_text(expand(options.deck, header, netlist, codes, settled))
         text = ngspice.run(deck, folder / "converter.log")
+        seen = check_start(text, settled)
+        print("bias at the first sample against settled (V): "
+              + ", ".join(f"{node} {seen[node]:.4f}/{settled[node]:.4f}" for node in BIAS_NODES))
         power = ngspice.printed(text, "analog_power_mw")
         time, (source, clock, *lines) = read_wrdata(folder / "converter.txt", 1 + LEVELS)
         figures, output, volts = measure(time, source, clock, lines, options.skip, options.count, options.cycles)

@@ -187,8 +187,10 @@ alterparam tapp = $tap16
 alterparam tapn = $tap17
 reset
 
+* A 10 ps maximum step gave the same delays within 1 ps, the same tau and kicks within 1 %
+* of a 2 ps one at ss_cold, in half the time.
 save vdda clk r l lb tpu tnu qpu qpd qnu qnd hpk hpj hnk hnj xpu.o1 xpu.o2 xpd.o1 xpd.o2 xnu.o1 xnu.o2 xnd.o1 xnd.o2 xpu.cs xnu.cs
-tran 1p 10n 0 2p
+tran 1p 10n 0 10p
 linearize
 let half = vdda[0] / 2
 let late = 1 - (time gt 6.5n)

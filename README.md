@@ -73,8 +73,9 @@ The project needs ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout (with it
 
 On a fresh machine of this kind, two commands do all the set-up that they need:
 
-- `make layout` draws both slices into `build/layout/`, which every bench needs, since the slices are simulated from their extraction.
-- `make convert` finds the production trim codes and converts the 128-sample 96.875 MHz sine on transistors at the typical corner (about 35 minutes of one core) and prints the figures, the SNDR among them.
+- `make convert` draws both slices into `build/layout/` (every bench simulates their extraction), finds the production trim codes and converts the 128-sample 96.875 MHz sine on transistors at the typical corner, and prints the figures, the SNDR among them.
 - `make test` runs the tests of the measurement code and the netlist generator (this is the command that CI runs).
+
+`make layout` draws the slices alone.
 
 `make bench-NAME CORNER=ss_cold` runs one bench at one corner (NAME is one of th, comparator, clkgen, trim, startup, ladder, ramp, sine), `make wiring` runs the trim-wiring run, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests, builds the layout and then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, each bench's run time, the simulation core-minutes and the wall time.

@@ -301,13 +301,16 @@ print kick_n_uv
 
 * TAIL CURRENT OVER THE INPUT SPAN
 * Largest fall of the supply current of each headroom case, in percent of its value
-* with H on the tap. The sweep's middle point is the tap.
+* with H on the tap. At some sweep points the operating point puts the SR latch, which
+* holds its state while the latch is reset, at its metastable point, and its crossover
+* current adds about 20 uA (seen at ss_hot). That can only raise a point, so the value at
+* the tap is the smallest of the three points about it (indices 17 to 19).
 destroy all
 setplot const
 save vddhp#branch vddhn#branch
 dc vhhp -0.09 0.09 0.005
 let tail = -i(vddhp)
-let middle = tail[18]
+let middle = vecmin(tail[17,19])
 let fall = 100 * (middle - vecmin(tail)) / middle
 set tail_fall_p = "$&fall"
 let current = 1e6 * middle
@@ -316,7 +319,7 @@ destroy all
 setplot const
 dc vhhn -0.09 0.09 0.005
 let tail = -i(vddhn)
-let middle = tail[18]
+let middle = vecmin(tail[17,19])
 let fall = 100 * (middle - vecmin(tail)) / middle
 set tail_fall_n = "$&fall"
 let current = 1e6 * middle

@@ -43,6 +43,7 @@ Each entry is a design failure met while building the converter, with its cause 
 - **One ss_cold trim sample ended without a value.** In the CI run of commit 875f063, sample 9's NMOS-input slice is 23 mV low before trim, so its threshold at code -7 at ss_cold lies near 0.70 V, about 100 mV below its tap. There the slice reads high down to 0.652 V, since its input pair's tail has lost its headroom at ss and -40 C (0.13 V at the tap already), and the search widens its window until it stops the run. Its PMOS-input slice also leaves Q between the rails at 4.5 ns in some decisions near its threshold at code -7. The same deck run without signoff's start-up file draws another mismatch sample and completes, which is why the sample passed outside signoff. The span at code -7 of such a sample can only be measured once the NMOS-input slice keeps its gain 100 mV below its tap at ss_cold, or the span is judged where the slice works. The ladder refit of this release removed one resistor, so every mismatch sample now draws different values from the same seed (tt sample 1 went from -6.9 mV to -3.6 mV before trim on its PMOS-input slice and from -8.4 mV to +13.6 mV on its NMOS-input one), and no sample of the new draws ends without a value. The offset rows are met on these draws at every corner, with the NMOS-input slice at +5.94 mV at ff_hot, so the headroom case of the old sample 9 could come back with any change that moves the draws. It is fixed by the next item.
 - **NMOS-input slice on a tap below 0.8 V.** The refitted ladder puts tap 16 at 0.791 V, where slice 16 was an NMOS-input slice, and its tail had 0.12 V of drain-source voltage at ss_cold at the tap (comparator bench, CI run of commit 12aca9d). A slice 23 mV low before trim then lost its tail at its code -7 threshold (item above). Slice 16 is now a PMOS-input slice, as the specification asks for taps below 0.8 V, so the array holds 16 PMOS-input and 15 NMOS-input slices. At ss_cold the PMOS-input tail at tap 16 has 0.26 V and the NMOS-input tail at tap 17 (0.816 V) 0.14 V, and with H swept 90 mV either side of the tap, which covers the trim range and 3 sigma of offset before trim, the tail current falls by at most 0.9 % (PMOS-input) and 2.7 % (NMOS-input) from its value at the tap (comparator bench, `signoff sim` at ss_cold, rows cmp_tail_fall_p and cmp_tail_fall_n).
 - **Comparator bench on the old taps.** The bench stepped H by 12.5 mV about 0.775 V and 0.8 V, written into the deck, while the refit had moved taps 15 and 16 to 0.766 V and 0.791 V, so its slow side had only 3.5 mV to 3.8 mV of overdrive and the worst delay at ss_cold read 1.41 ns. The bench now takes taps 16 and 17 from the operating point of its own nominal ladder at the corner, sets the held inputs from them, and prints how far the taps move while the slices amplify (0.19 mV at ss_cold, row cmp_tap_drift). The worst delay at ss_cold with 12.5 mV about the real taps is 1.30 ns (`signoff sim` at ss_cold).
+- **Tail current sweep read a 27.6 % fall at ss_hot (a bench fault).** The first cut of the headroom sweep took the supply current with H exactly on the tap as its reference, and at ss_hot that operating point, and two others of a finer sweep, held the SR latch of the PMOS-input case at its metastable point, which adds about 20 uA of crossover current to the tail's 54.4 uA. The latch holds its state while it is reset, so its state does not depend on H. Such a point can only raise the current, so the reference is now the smallest of the three points about the tap, and the fall at ss_hot reads 0.60 % (the sweep rerun alone on the ss_hot deck, outside CI).
 - **Comparator bench held at a 2 ps step.** The bench's 10 ns transient with a 2 ps maximum step took 4 minutes at ss_cold. A 10 ps maximum step gave the same four delays within 1 ps, the same regeneration time constant and kicks within 1 % (64.9 against 65.6 uV), in 2.1 minutes (two runs of the bench at ss_cold, outside CI).
 
 ## Layout

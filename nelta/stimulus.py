@@ -1,4 +1,4 @@
-"""Phase of the 128-sample sine, chosen so that every code holds a sample well inside it."""
+"""Stimuli of the converter benches: the sine's phase and stepped sources for the ramp and trim-wiring runs."""
 
 import argparse
 
@@ -10,6 +10,11 @@ from .codes import ideal_codes
 FREQUENCY = 96.875e6
 PERIOD = 5e-9
 COUNT = 128
+FIRST_EDGE = 2.5e-9
+SKIP = 4
+
+# Ramp samples sit outside the 0.25 LSB guard band of the ideal quantizer on both sides.
+RAMP_FRACTIONS = (0.26, 0.42, 0.58, 0.74)
 
 
 def code_margins(volts):
@@ -56,6 +61,39 @@ def best_phase(first_sample, apertures, step_deg=0.05):
         if best is None or score > best[0]:
             best = (score, round(float(phase), 4))
     return best[1], best[0]
+
+
+def stepped_pairs(volts, skip=SKIP):
+    """PWL time and value pairs that step to each sample's value early in the track phase before its sampling edge.
+
+    Each step starts 0.2 ns after the middle of the preceding period and takes 100 ps, so the
+    source is flat from 2.2 ns before the sampling edge to 2.7 ns after it."""
+    pairs = [(0.0, volts[0])]
+    for n, value in enumerate(volts):
+        edge = FIRST_EDGE + (skip + n) * PERIOD
+        start = edge - PERIOD / 2 + 0.2e-9
+        if n:
+            pairs += [(start, volts[n - 1]), (start + 0.1e-9, value)]
+    return pairs
+
+
+def stepped_source(volts, skip=SKIP, width=100):
+    """The PWL voltage source `VSOURCE source 0`, continued over lines of at most `width` characters."""
+    words = [f"{time * 1e9:.4f}n {value:.6f}" for time, value in stepped_pairs(volts, skip)]
+    words[0] = "pwl(" + words[0]
+    words[-1] += ")"
+    lines, line = [], "VSOURCE source 0"
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return "\n".join(lines + [line])
+
+
+def ramp_samples(fractions=RAMP_FRACTIONS):
+    """One sample at each fraction of the LSB in every code, rising."""
+    return [VREFN + LSB * (code + fraction) for code in range(LEVELS) for fraction in fractions]
 
 
 def main(argv=None):

@@ -12,10 +12,9 @@ from .convert import expand
 from .converter_post import capture_words
 from .records import read_wrdata
 from .search import MAGNITUDES_MV, run_search
+from .stimulus import stepped_source
 
 SLICES = LEVELS - 1
-PERIOD = 5e-9
-FIRST_EDGE = 2.5e-9
 SKIP = 4
 
 # Each moved threshold must lie between 0.35 and 1.65 times its code's nominal move from the slice's
@@ -25,9 +24,21 @@ SKIP = 4
 TOLERANCE = 0.65
 
 
+# Codes of slices 1 to 16 (PMOS-input) and 17 to 31 (NMOS-input). Every code from -7 to +7 but 0
+# lands on both slice types. A swap of neighbouring trim bits changes a code only where those bits
+# differ, and a window of 0.35 to 1.65 moves catches it as follows: bits 0 and 1 at codes +1 and -1
+# alone, bits 1 and 2 at +2, +3, -2 and -3, bits 2 and 3 at +1 to +3 and -4 to -7.
+# Codes +1 and -1 have the narrowest windows (2.4 mV either way), so they sit away from slice 1,
+# from the PMOS-input slices near mid-scale and from slices 16 to 19, whose thresholds under the
+# production codes were the furthest from their taps after the ladder refit.
+PATTERN = (
+    4, -6, 2, 1, -4, -1, 5, -2, 6, -5, 3, -7, 7, -3, 2, -2,
+    -4, 6, -5, 5, -2, 1, -6, 2, -1, 4, -3, 7, -7, 3, 2,
+)
+
+
 def pattern():
-    """+7 and -3 on alternate odd slices, -7 and +3 on alternate even ones, so each code lands on both slice types."""
-    return [{1: 7, 3: -3, 2: -7, 0: 3}[k % 4] for k in range(1, SLICES + 1)]
+    return list(PATTERN)
 
 
 def expected_move(code, magnitudes=MAGNITUDES_MV):
@@ -54,14 +65,7 @@ def staircase(codes, production, magnitudes=MAGNITUDES_MV):
 
 def source_line(volts, skip=SKIP):
     """A PWL source that steps to each sample's value early in the track phase before its sampling edge."""
-    pairs = [(0.0, volts[0])]
-    for n, value in enumerate(volts):
-        edge = FIRST_EDGE + (skip + n) * PERIOD
-        start = edge - PERIOD / 2 + 0.2e-9
-        if n:
-            pairs += [(start, volts[n - 1]), (start + 0.1e-9, value)]
-    words = " ".join(f"{time * 1e9:.4f}n {value:.6f}" for time, value in pairs)
-    return f"VSOURCE source 0 pwl({words})"
+    return stepped_source(volts, skip)
 
 
 def judge(words, points, codes):

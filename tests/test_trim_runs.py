@@ -46,8 +46,9 @@ def test_search_deck_never_asks_for_code_eight():
 
 def test_pattern_puts_every_code_on_both_slice_types():
     codes = pattern()
-    for code in (7, -3, -7, 3):
-        assert code in codes[:15] and code in codes[15:]
+    assert len(codes) == 31
+    for code in [code for code in range(-7, 8) if code]:
+        assert code in codes[:16] and code in codes[16:]
 
 
 def test_windows_lie_on_the_side_of_the_tap_that_the_code_moves_to():
@@ -70,7 +71,7 @@ def test_judge_finds_a_threshold_that_moved_the_wrong_way():
     codes = pattern()
     points = staircase(codes, [0] * 31)
     thresholds = [VREFN + k * LSB + np.sign(code) * MAGNITUDES_MV[abs(code)] * 1e-3 for k, code in enumerate(codes, 1)]
-    thresholds[4] = VREFN + 5 * LSB - MAGNITUDES_MV[7] * 1e-3
+    thresholds[4] = VREFN + 5 * LSB - np.sign(codes[4]) * MAGNITUDES_MV[7] * 1e-3
     words = [[volts > threshold for threshold in thresholds] for volts, _, _ in points]
     failed, _ = judge(words, points, codes)
     assert failed == [5]

@@ -24,15 +24,17 @@ SKIP = 4
 TOLERANCE = 0.65
 
 
-# Codes of slices 1 to 16 (PMOS-input) and 17 to 31 (NMOS-input). Every code from -7 to +7 but 0
-# lands on both slice types. A swap of neighbouring trim bits changes a code only where those bits
-# differ, and a window of 0.35 to 1.65 moves catches it as follows: bits 0 and 1 at codes +1 and -1
-# alone, bits 1 and 2 at +2, +3, -2 and -3, bits 2 and 3 at +1 to +3 and -4 to -7.
-# Codes +1 and -1 have the narrowest windows (2.4 mV either way), so they sit away from slice 1,
-# from the PMOS-input slices near mid-scale and from slices 16 to 19, whose thresholds under the
-# production codes were the furthest from their taps after the ladder refit.
+# Codes of slices 1 to 16 (PMOS-input) and 17 to 31 (NMOS-input). A swap of neighbouring trim bits
+# changes a code only where those bits differ, and a window of 0.35 to 1.65 moves catches it as
+# follows: bits 0 and 1 at codes +1 and -1 alone, bits 1 and 2 at +2, +3, -2 and -3, bits 2 and 3 at
+# +1 to +3 and -4 to -7. Every code but 0 lands on both slice types, except -1 on the PMOS-input side.
+# Codes +1, -1 and +2 have windows of 2.4 mV and 4.8 mV either way, so they must go on slices whose
+# threshold under the production code lies close to the ideal one. Slices 3 and 4 read high below their
+# windows at +2 and +1 (signoff sim of the wiring bench at tt, commit 9536497), which puts them more
+# than 4.4 mV and 2.1 mV below their ideal thresholds with nominal steps, so they carry -7 and +7. The
+# PMOS-input slices take -1 as their production code at tt, where -1 would check the origin alone.
 PATTERN = (
-    4, -6, 2, 1, -4, -1, 5, -2, 6, -5, 3, -7, 7, -3, 2, -2,
+    4, -6, -7, 7, -4, 1, 5, -2, 6, -5, 3, -7, 7, -3, 2, -2,
     -4, 6, -5, 5, -2, 1, -6, 2, -1, 4, -3, 7, -7, 3, 2,
 )
 

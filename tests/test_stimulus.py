@@ -1,8 +1,12 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from nelta import LSB, VREFN, RecordError
-from nelta.stimulus import best_phase, code_margins, phase_score
+from nelta.codes import GUARD_LSB, ideal_codes
+from nelta.stimulus import best_phase, code_margins, phase_score, ramp_samples, stepped_pairs
 
 FIRST = 22.5e-9
 
@@ -53,3 +57,27 @@ def test_best_phase_holds_every_code_over_its_window():
     phase, (held, depth) = best_phase(FIRST, [40e-12, 52e-12], step_deg=0.5)
     assert held == 32
     assert depth == pytest.approx(phase_score(phase, FIRST, [40e-12, 52e-12])[1], abs=1e-6)
+
+
+def test_ramp_samples_lie_outside_the_guard_band():
+    volts = np.array(ramp_samples())
+    assert volts.size == 128
+    assert np.array_equal(ideal_codes(volts), np.repeat(np.arange(32), 4))
+    distance = (volts - VREFN) / LSB - np.floor((volts - VREFN) / LSB)
+    assert np.all(np.minimum(distance, 1 - distance) > GUARD_LSB)
+
+
+def test_stepped_source_is_flat_over_the_aperture_range():
+    volts = ramp_samples()
+    times, values = zip(*stepped_pairs(volts))
+    edges = FIRST + 5e-9 * np.arange(len(volts))
+    for delay in (0, 0.25e-9, 0.5e-9):
+        assert np.allclose(np.interp(edges + delay, times, values), volts, atol=1e-9)
+
+
+def test_ramp_deck_matches_its_generator():
+    root = Path(__file__).resolve().parent.parent
+    spec = importlib.util.spec_from_file_location("make_ramp", root / "scripts" / "make_ramp.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert (root / "benches" / "ramp.sp").read_text() == module.deck()

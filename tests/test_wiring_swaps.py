@@ -12,15 +12,21 @@ PINS = ("TRIM3", "TRIM2", "TRIM1", "TRIM0")
 
 
 # NETLIST READING
-def instances(text):
-    """Slice instance lines of the core, joined with their continuations, by slice number."""
-    lines, found = [], {}
+def joined(text):
+    """Netlist lines with their continuations joined."""
+    lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
-    for line in lines:
+    return lines
+
+
+def instances(text):
+    """Slice instance lines of the core, split into words, by slice number."""
+    found = {}
+    for line in joined(text):
         match = re.match(r"Xslice(\d+)\s", line)
         if match:
             found[int(match.group(1))] = line.split()
@@ -34,20 +40,15 @@ def trim_nets(words):
 
 def swapped(text, k, bit):
     """The core netlist, continuations joined, with TRIM pins `bit` and `bit` + 1 of slice k exchanged."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
+    lines = joined(text)
     words = instances(text)[k]
     nets = trim_nets(words)
     high, low = PINS.index(f"TRIM{bit + 1}"), PINS.index(f"TRIM{bit}")
     nets[high], nets[low] = nets[low], nets[high]
-    index = [n for n, line in enumerate(joined) if line.split() == words]
+    index = [n for n, line in enumerate(lines) if line.split() == words]
     assert len(index) == 1
-    joined[index[0]] = " ".join(words[:13] + nets + words[17:])
-    return "\n".join(joined) + "\n"
+    lines[index[0]] = " ".join(words[:13] + nets + words[17:])
+    return "\n".join(lines) + "\n"
 
 
 # CODES THROUGH THE WIRING

@@ -57,9 +57,10 @@ First review
        slice k to the wrong TRIM bits passes every row.
      - serious
      - A typical-corner run of the core with a fixed pattern of codes.
-     - wiring bench: the core at tt with +7 and -3 on alternate odd slices and -7 and +3
-       on alternate even ones, each moved threshold bracketed on its own T line (row
-       trim_wiring); planted fault slice_trim_sign (the NMOS slice's sign gates wired as in
+     - wiring bench: the core at tt with a pattern that puts every code from -7 to +7 on
+       both slice types, each moved threshold bracketed on its own T line (row trim_wiring);
+       tests that swap neighbouring TRIM pins in copies of the core netlist; planted fault
+       slice_trim_sign (the NMOS slice's sign gates wired as in
        the PMOS slice) is caught by row trim_range.
    * - The planted faults rerun their rows at every corner, which took CI to 34 to 70 minutes.
      - serious

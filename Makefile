@@ -19,7 +19,7 @@ build/rtl/nelta_encoder.vvp: rtl/nelta_encoder.sv
 	iverilog -g2012 -Wall -o $@ -s nelta_encoder $<
 
 # NETLISTS
-core: spice/nelta_core.spice benches/th_load.inc
+core: spice/nelta_core.spice benches/th_load.inc benches/ramp.sp
 
 spice/nelta_core.spice: scripts/make_core.py
 	$(PYTHON) scripts/make_core.py $@
@@ -27,12 +27,17 @@ spice/nelta_core.spice: scripts/make_core.py
 benches/th_load.inc: scripts/make_th_load.py spice/nelta_slice_p.spice spice/nelta_slice_n.spice
 	$(PYTHON) scripts/make_th_load.py $@
 
+benches/ramp.sp: scripts/make_ramp.py nelta/stimulus.py
+	$(PYTHON) scripts/make_ramp.py $@
+
 check-core:
 	mkdir -p build
 	$(PYTHON) scripts/make_core.py build/nelta_core.spice
 	cmp build/nelta_core.spice spice/nelta_core.spice
 	$(PYTHON) scripts/make_th_load.py build/th_load.inc
 	cmp build/th_load.inc benches/th_load.inc
+	$(PYTHON) scripts/make_ramp.py build/ramp.sp
+	cmp build/ramp.sp benches/ramp.sp
 
 # TESTS
 test: setup rtl check-core

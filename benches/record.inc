@@ -14,14 +14,15 @@ tran 20p 670n 0 100p
 wrdata converter.txt v(source) v(clk) t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 
 * BIAS AT THE FIRST SAMPLE
-* The driver compares these with the settled bias of the corner and fails the record when
-* a loop has not reached it.
-meas tran first_vbn find v(xcore.vbn) at=22.5n
-meas tran first_vbp find v(xcore.vbp) at=22.5n
-meas tran first_trp_p find v(xcore.trp_p) at=22.5n
-meas tran first_trm_p find v(xcore.trm_p) at=22.5n
-meas tran first_trp_n find v(xcore.trp_n) at=22.5n
-meas tran first_trm_n find v(xcore.trm_n) at=22.5n
+* Means over the first sample's cycle, since the slices kick every line within a cycle. The
+* driver compares them with the settled bias of the corner and fails the record when a loop
+* has not reached it.
+meas tran first_vbn avg v(xcore.vbn) from=22.5n to=27.5n
+meas tran first_vbp avg v(xcore.vbp) from=22.5n to=27.5n
+meas tran first_trp_p avg v(xcore.trp_p) from=22.5n to=27.5n
+meas tran first_trm_p avg v(xcore.trm_p) from=22.5n to=27.5n
+meas tran first_trp_n avg v(xcore.trp_n) from=22.5n to=27.5n
+meas tran first_trm_n avg v(xcore.trm_n) from=22.5n to=27.5n
 
 * ANALOG POWER
 * Supply and both references, over the 128 sampling periods of the record.

@@ -61,10 +61,16 @@ def corner_bias(folder, header, netlist):
     return settled_bias(folder, header, netlist, vdd, temp)
 
 
+# A bias loop in its low-current state leaves VBP 0.3 V and the trim references 0.2 V or more
+# from their settled values. The slices' kicks move the mean of the PMOS-input references in
+# the first sample's cycle by up to 49 mV at ss_cold, and they take about 100 ns to settle.
+RECORD_TOLERANCE = {"vbn": 0.02, "vbp": 0.02, "trp_p": 0.06, "trm_p": 0.06, "trp_n": 0.06, "trm_n": 0.06}
+
+
 def check_start(text, settled):
     """Fails a record whose bias and trim references at the first sample are away from the settled values."""
     seen = {node: ngspice.printed(text, f"first_{node}") for node in BIAS_NODES}
-    errors = bias_errors(seen, settled)
+    errors = bias_errors(seen, settled, RECORD_TOLERANCE)
     if errors:
         raise RecordError("the record did not start from the settled bias: " + "; ".join(errors))
     return seen
@@ -87,7 +93,7 @@ def main(argv=None):
         deck.write_text(expand(options.deck, header, netlist, codes, settled))
         text = ngspice.run(deck, folder / "converter.log")
         seen = check_start(text, settled)
-        print("bias at the first sample against settled (V): "
+        print("bias in the first sample's cycle against settled (V): "
               + ", ".join(f"{node} {seen[node]:.4f}/{settled[node]:.4f}" for node in BIAS_NODES))
         power = ngspice.printed(text, "analog_power_mw")
         time, (source, clock, *lines) = read_wrdata(folder / "converter.txt", 1 + LEVELS)

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from . import LEVELS, LSB, RecordError, VREFN, ngspice
-from .convert import expand
+from .bias import BIAS_NODES
+from .convert import check_start, corner_bias, expand
 from .converter_post import capture_words
 from .records import read_wrdata
 from .search import MAGNITUDES_MV, run_search
@@ -91,14 +92,15 @@ def main(argv=None):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     codes = pattern()
     try:
+        settled = corner_bias(folder, header, netlist)
         production = run_search(folder, header, netlist)
         points = staircase(codes, production)
         volts = [volts for volts, _, _ in points]
-        text = expand(options.deck, header, netlist, codes)
+        text = expand(options.deck, header, netlist, codes, settled)
         text = text.replace("* INPUT\n", "* INPUT\n" + source_line(volts) + "\n", 1)
         deck = folder / "wiring.sp"
         deck.write_text(text)
-        ngspice.run(deck, folder / "wiring.log")
+        seen = check_start(ngspice.run(deck, folder / "wiring.log"), settled)
         time, (source, clock, *lines) = read_wrdata(folder / "wiring.txt", 1 + LEVELS)
         _, _, words = capture_words(time, clock, lines, SKIP, len(points))
     except RecordError as error:
@@ -106,6 +108,8 @@ def main(argv=None):
         return 1
     failed, rows = judge(words, points, codes)
     print("production codes, slices 1 to 31: " + " ".join(str(code) for code in production))
+    print("bias in the first sample's cycle against settled (V): "
+          + ", ".join(f"{node} {seen[node]:.4f}/{settled[node]:.4f}" for node in BIAS_NODES))
     print("pattern, slices 1 to 31: " + " ".join(str(code) for code in codes))
     print(f"expected moves from the trim bench's nominal magnitudes (mV): {' '.join(f'{m:g}' for m in MAGNITUDES_MV)}")
     print("slice code edge  input_mV  T")

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice by reviewers who had no part in it and were given only the
-requirements and the plan, and its second revision once more together with the first cut. The tables below keep every failing case that they could show,
+requirements and the plan, its second revision once more together with the first cut, and the
+release with both slices drawn once more against its netlists, benches and drivers. The tables
+below keep every failing case that they could show,
 the fix that went into the design, and the bench, row or test that covers it. A case marked
 *not yet covered* has no run that shows it today and stands in ``signoff/pending``.
 
@@ -235,3 +237,89 @@ record, and the second revision of the plan was read against it.
      - minor
      - Nodesets for the bias, phases, trim references and latches.
      - converter benches; 735 iterations in a 60 ns profile of the tt sine.
+
+Fourth review
+-------------
+
+The release with both slices drawn was read netlist by netlist and bench by bench, and its CI
+was run again on a clean clone on another machine of the same kind.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The trim and comparator benches hold the taps of the ladder before its refit, so the
+       offsets after trim are taken about points 6 mV above the taps and cmp_delay's slow side
+       has 3.5 mV to 3.8 mV of overdrive.
+     - serious
+     - Both benches take their taps from the nominal ladder at the corner.
+     - the trim benches read taps 16 and 17 from a deck of the nominal bias, trim reference
+       and ladder at the corner and fail when a slice's own tap strays from them; the
+       comparator bench sets its held inputs from its nominal ladder's operating point (row
+       cmp_tap_drift); rows offset_after_p, offset_after_n and cmp_delay at every corner.
+   * - The trim search quits on its sixth widening even when that window held the
+       threshold, and a transient that stops early is read as a low decision.
+     - serious
+     - Test the widening limit only when searching again; a decision counts only when its
+       transient reached its end.
+     - the shared slice search in ``nelta/search.py`` and its tests; trim benches at every
+       corner with every sample run to its end.
+   * - trim_range is judged on the nominal die only, while the replica spreads each die's
+       step by 12 % to 14 % sigma.
+     - serious
+     - A project row on the range over the mismatch samples, every sample holding.
+     - row trim_range_die of the trim diagnostics bench (10 samples at every corner).
+   * - Codes +7, -7, +3 and -3 all have bits 1 and 0 set, so a core that swaps TRIM bits 0
+       and 1 passes the trim-wiring run.
+     - serious
+     - A pattern in which swapped neighbouring bits move a threshold out of its window.
+     - row trim_wiring with every code from -7 to +7 on both slice types; tests that swap
+       neighbouring TRIM pins in copies of the core netlist. A swap on a single slice that
+       carries +4 to +7 still passes (listed by a test).
+   * - The ramp's samples at 1/8 and 7/8 LSB lie inside the guard band and can never count
+       as errors.
+     - serious
+     - Samples at 0.26, 0.42, 0.58 and 0.74 LSB from a stepped source.
+     - rows ramp_code_errors and ramp_missing_codes at tt; tests of the stepped ramp.
+   * - The PMOS-input slices decide 6 mV to 10 mV high in the core against the slice decks,
+       and the ladder's refit takes it up without a confirmed cause.
+     - serious
+     - Confirm the cause with a slice deck whose held input floats on the sampling
+       capacitor with the array's load.
+     - a run at tt outside CI refuted it: a floating held input moves the thresholds by
+       -0.1 mV to -0.8 mV (design notes). The cause stays open.
+   * - Tap 16 sits at 0.791 V, below 0.8 V, and its NMOS-input slice loses its tail at
+       ss_cold for a die 23 mV low before trim.
+     - serious
+     - Slice 16 with a PMOS-input pair; the comparator bench prints each type's tail current
+       fall over its tap, trim range and 3 sigma of offset.
+     - rows cmp_tail_fall_p and cmp_tail_fall_n at every corner (at most 5 %).
+   * - On another machine of the kind CI took 115 minutes and 745 core-minutes, five minutes
+       from its limit.
+     - serious
+     - A cheaper converter cycle and trim sample, trim diagnostics on fewer samples, a
+       measured th step, longest runs first.
+     - CI prints its core-minutes and wall time; ``signoff/pending`` (run_budget) holds
+       what is not met.
+   * - The layout script is close to a small placer and router, and 15 fF to 23 fF of wiring
+       on each latch node doubles the regeneration time constant.
+     - minor
+     - No change until the specification is built; then a compact latch.
+     - stretch row cmp_tau; row slice_delay.
+   * - Analog power rose from 6.97 mW to 12.3 mW at tt and reaches 16.2 mW at ff_hot.
+     - minor
+     - None needed for the row, which is typical only.
+     - row power_analog; goal power_total_mw.
+   * - At ss_cold the records start from the PMOS bias loop's low-current state, and no bench
+       shows the bias loops' stability.
+     - serious
+     - Start every converter and search deck from the settled bias and fail a run that has
+       not reached it; a stability row for each bias loop.
+     - the records, the trim-wiring run and the searches set their nodesets from a deck of
+       the nominal bias at the corner and fail when the bias at the first sample or decision
+       is away from it; row bias_ringing (step response of each loop) at every corner; the
+       sine at ss_cold.

@@ -118,12 +118,22 @@ Iprobe h 0 PULSE(0 0 0 50p 50p 1n 2n)
 
 .control
 set num_threads=1
+
+* STEP
+* Steps up to 50 ps under the truncation-error test at trtol=1, which sets nearly every step
+* (a 20 ps cap gave the same run time). Against fixed 5 ps steps this moved SFDR by +0.2 dB at
+* tt and +0.3 dB at ff_hot, the held errors by at most 0.12 mV, the bandwidth by at most 8 MHz
+* and the largest device voltage by -3.4 mV, in 5 min to 5.5 min of one core where 5 ps took
+* 16 min (convergence runs of this deck, before CI). At the default trtol of 7, steps up to
+* 20 ps cost 3 dB of SNDR at tt and moved the held errors by up to 1.5 mV. tstep stays 5 ps,
+* because linearize takes its grid from it and the indices below count 5 ps points.
+option trtol=1
 save v(h) v(clk) v(vin) v(src) v(phi_b) v(phi_t) v(vdda) i(vsense_th)
 save v(xth.boost_bottom) v(xth.boost_top) v(xth.bottom) v(xth.gate) v(xth.pass_gate) v(xth.phi_b_bar) v(xth.phi_t_bar) v(xth.pulldown) v(xth.trim_drive) v(xth.trim_stack) v(xth.well_reset)
 
 * SINE RUN
 * Four settling samples (5 ns to 20 ns), then 64 samples (25 ns to 340 ns).
-tran 5p 341n
+tran 5p 341n 0 50p
 
 * DEVICE STRESS
 let pair = vector(3)
@@ -290,7 +300,7 @@ let worst = 0
 alter @iprobe[pulse] = [ 0 1m 13.8n 50p 50p 1.1n 100n ]
 foreach level 0.4 0.6 0.8 1.0 1.2
   alter @vsig[sin] = [ $level 0 96.875meg ]
-  tran 5p 16n
+  tran 5p 16n 0 50p
   let half = v(vdda)[0]/2
   let edge = -1
   let sampling = -1
@@ -325,7 +335,7 @@ echo ron_max_ohm = $&worst
 alter @iprobe[pulse] = [ 0 0 0 50p 50p 1n 2n ]
 alter @vsig[sin] = [ 0.8 0 96.875meg ]
 alter @vstep[pulse] = [ 0 10m 13.9n 10p 10p 100n 200n ]
-tran 5p 16n
+tran 5p 16n 0 50p
 linearize v(h) v(src)
 let start = 2770
 let stop = 2990

@@ -3,7 +3,7 @@ import pytest
 
 from nelta import LSB, VREFN, RecordError
 from nelta.encoder_replay import replay
-from nelta.search import MAGNITUDES_MV, codes_from_log, search_deck
+from nelta.search import MAGNITUDES_MV, Slice, production_slices, search_deck
 from nelta.wiring import judge, pattern, staircase, windows
 
 
@@ -26,22 +26,14 @@ def test_replay_refuses_a_short_word():
         replay([[True] * 30])
 
 
-def test_search_codes_are_read_from_the_log():
-    codes = list(range(-7, 8)) * 2 + [0]
-    text = "noise\nproduction codes " + " ".join(f"{code:g}" for code in codes) + "\n"
-    assert codes_from_log(text) == codes
-
-
-@pytest.mark.parametrize("line", ["production codes 1 2", "production codes " + "8 " * 31, "nothing"])
-def test_search_codes_out_of_range_or_missing_fail(line):
-    with pytest.raises(RecordError):
-        codes_from_log(line)
-
-
-def test_search_deck_never_asks_for_code_eight():
-    deck = search_deck("header.spice", "cells.spice")
-    assert "let code = high - (high gt 7)" in deck
-    assert deck.count("tran ") == 1
+def test_search_deck_places_every_slice_on_its_own_tap():
+    bias = {"vbn": 0.7, "vbp": 0.73, "trp_p": 0.35, "trm_p": 0.3, "trp_n": 1.65, "trm_n": 1.58}
+    deck = search_deck("header.spice", "cells.spice", production_slices(), 1.8, bias)
+    assert "Xs16 vdda 0 h_s16 tap16 trp_p trm_p" in deck and deck.count("nelta_slice_p\n") == 16
+    assert "Xs17 vdda 0 h_s17 tap17 trp_n trm_n" in deck and deck.count("nelta_slice_n\n") == 15
+    assert ".param vdd=1.8" in deck and "tran" not in deck
+    one = search_deck("header.spice", "cells.spice", [Slice("p", "p", 16)], 1.8, bias)
+    assert one.count("nelta_slice_p\n") == 1
 
 
 def test_pattern_puts_every_code_on_both_slice_types():

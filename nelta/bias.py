@@ -9,9 +9,10 @@ TAPS = 31
 BIAS_NODES = ("vbn", "vbp", "trp_p", "trm_p", "trp_n", "trm_n")
 
 # Search decks must find the bias within these of the settled values at the first decision of a phase.
-# Mismatch moves VBN and VBP by a few mV and the replica outputs by up to about 10 mV in sample runs,
-# while the low-current state of the PMOS loop moves VBP by about 130 mV and the references by 300 mV.
-TOLERANCE = {"vbn": 0.02, "vbp": 0.02, "trp_p": 0.04, "trm_p": 0.04, "trp_n": 0.04, "trm_n": 0.04}
+# Mismatch moved VBN and VBP by up to 15 mV and the trim references by up to 72 mV (trp_p) in the first
+# twelve ss_cold samples of the trim bench, while the low-current state of the PMOS loop moves VBP by
+# about 130 mV and the PMOS-input references by about 300 mV.
+TOLERANCE = {"vbn": 0.05, "vbp": 0.05, "trp_p": 0.15, "trm_p": 0.15, "trp_n": 0.15, "trm_n": 0.15}
 
 # A replica output this close to a rail means the bias loop did not start.
 RAIL_MARGIN = 0.03

@@ -36,6 +36,10 @@ WIDENINGS = 5
 # The tap a slice sees in a search deck must lie within this of the reference tap it is judged against.
 TAP_TOLERANCE = 2e-3
 
+# A slice whose SR latch is left between the rails at the end of a cycle was held at its threshold, to
+# within the search interval, which must then be this narrow. Wider, the slice has lost its gain.
+METASTABLE_SPAN = 1e-3
+
 
 # PURE SEARCH LOGIC
 
@@ -69,6 +73,7 @@ class ThresholdSearch:
         self.width = width
         self.steps = max(1, math.ceil(math.log2(2 * width / resolution)))
         self.limit, self.widenings = limit, 0
+        self.metastable = False
         self.first_center = center
         self._open(center)
 
@@ -92,9 +97,17 @@ class ThresholdSearch:
         return (self.low + self.high) / 2
 
     def record(self, high):
-        """Q high puts the threshold below the held input."""
+        """Q high puts the threshold below the held input, and no decision (None) puts it at the held input."""
         if self.done:
             raise RecordError("a decision for a finished threshold search")
+        if high is None:
+            if (self.high - self.low) / 2 > METASTABLE_SPAN:
+                raise RecordError(f"no decision at {self.held * 1e3:.3f} mV with the threshold still "
+                                  f"+- {(self.high - self.low) / 2 * 1e3:.2f} mV away, so the slice has lost its gain")
+            self.low = self.high = self.held
+            self.left = 0
+            self.metastable = True
+            return
         if high:
             self.high = self.held
         else:
@@ -151,8 +164,11 @@ class CodeSearch:
         return max(-7, min(7, final))
 
     def record(self, high):
+        """No decision (None) leaves the threshold at the held input, where either code is as near, and is
+        taken as Q low."""
         if self.done:
             raise RecordError("a decision for a finished production search")
+        high = bool(high)
         if self.n < STEPS:
             code = (self.low + self.high) // 2
             if high:
@@ -300,7 +316,7 @@ class Phase:
 
 
 def stop_conditions(slices, vdd):
-    """Stops once every slice has decided: Q high, or the latch outputs of a low decision (Q stays low).
+    """Stops once every slice has decided: Q near the supply, or the latch outputs of a low decision (Q stays low).
     The PMOS-input slice's NAND latch resets on A2 falling, the NMOS-input slice's NOR latch on A2 rising."""
     high, low = f"{0.78 * vdd:.3f}", f"{0.17 * vdd:.3f}"
     cases = []
@@ -310,7 +326,7 @@ def stop_conditions(slices, vdd):
             quiet = f"v({x}.a2) < {low} when v({x}.a1) > {high}"
         else:
             quiet = f"v({x}.a2) > {high} when v({x}.a1) < {low}"
-        cases.append([f"v(q_{piece.name}) > {2 * vdd / 3:.3f}", quiet])
+        cases.append([f"v(q_{piece.name}) > {0.85 * vdd:.3f}", quiet])
     combinations = [[]]
     for options in cases:
         combinations = [done + [option] for done in combinations for option in options]
@@ -328,16 +344,23 @@ def latch_state(kind, a1, a2, vdd):
 
 
 def classify(kind, q, a1, a2, vdd, complete):
-    """Q at a rail at the end of the cycle is the decision. A transient stopped on a decision has one only
-    where Q and the latch outputs agree, Q past two thirds of the supply for a high one (the stop's level)."""
+    """Q at a rail at the end of the cycle is the decision, and Q between the rails there with the latch back
+    in reset is none (None): the latch resolved so late that it left the SR latch balanced. A transient
+    stopped on a decision has one where Q is high, or where Q is low and the latch outputs show a low
+    decision. A high decision can come so late that the latch is already resetting when Q gets there."""
     for value in (q, a1, a2):
         if not isinstance(value, (int, float)) or value != value:
             raise RecordError(f"a slice output reads {value!r}")
     if complete:
+        resting = (a1 > 0.9 * vdd and a2 > 0.9 * vdd) if kind == "p" else (a1 < 0.1 * vdd and a2 < 0.1 * vdd)
+        if 0.2 * vdd <= q <= 0.8 * vdd and resting:
+            return None
         return read_decision(q, vdd)
     latch = latch_state(kind, a1, a2, vdd)
-    if latch is True and q > 0.6 * vdd or latch is False and q < 0.2 * vdd:
-        return latch
+    if q > 0.8 * vdd and latch is not False:
+        return True
+    if q < 0.2 * vdd and latch is False:
+        return False
     raise RecordError(f"the transient stopped before a {kind}-type slice decided (Q {q:.3f} V, A1 {a1:.3f} V, A2 {a2:.3f} V)")
 
 
@@ -419,6 +442,8 @@ class Searcher:
             raise RecordError(f"the supply is {supply:g} V, not {phase.vdd:g} V")
         decisions = {}
         for index, piece in enumerate(self.slices):
+            if ended != "decision" and 0.2 * phase.vdd <= outputs[3 * index] <= 0.8 * phase.vdd:
+                session.note(f"slice {piece.name} left Q at {outputs[3 * index]:.3f} V")
             q, a1, a2 = outputs[3 * index:3 * index + 3]
             try:
                 decisions[piece.name] = classify(piece.kind, q, a1, a2, phase.vdd, ended != "decision")
@@ -462,7 +487,8 @@ class Searcher:
         searches = {name: ThresholdSearch(center, width, resolution) for name, (center, width) in windows.items()}
         count = self.transients
         run_parallel(searches, self.decide, codes)
-        self.session.note(f"{self.transients - count} decisions, widenings " + " ".join(f"{name} {search.widenings}" for name, search in searches.items()))
+        self.session.note(f"{self.transients - count} decisions, widenings " + " ".join(f"{name} {search.widenings}" for name, search in searches.items())
+                          + "".join(f", {name} ended on no decision" for name, search in searches.items() if search.metastable))
         return {name: search.threshold for name, search in searches.items()}
 
 

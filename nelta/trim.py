@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -165,6 +166,16 @@ def diagnostics_run(searcher, low, corner, vdd, temp, nominal):
     return figures
 
 
+def is_nominal(seed, header):
+    """signoff leaves the seed empty on the nominal die, and its header then turns the mismatch off."""
+    switches = re.findall(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\S+)", header)
+    if not switches:
+        raise RecordError("the header sets no MC_MM_SWITCH")
+    if (seed == "") != (float(switches[-1]) == 0):
+        raise RecordError(f"seed '{seed}' and MC_MM_SWITCH={switches[-1]} disagree on whether this is a mismatch sample")
+    return seed == ""
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nelta.trim")
     parser.add_argument("--diagnostics", action="store_true", help="steps, drift and residual in place of the offsets")
@@ -172,8 +183,11 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    # signoff leaves the seed empty on the nominal die
-    nominal = os.environ.get("SIGNOFF_SEED", "") == ""
+    try:
+        nominal = is_nominal(os.environ.get("SIGNOFF_SEED", ""), Path(header).read_text())
+    except (OSError, RecordError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     start = time.monotonic()
     try:
         low = settled_point(folder, header, netlist, 1.8, 27)

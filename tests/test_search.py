@@ -52,11 +52,14 @@ def test_a_low_q_before_the_latch_decided_is_no_low_decision():
 
 def test_a_stop_on_a_decision_reads_the_latch_and_q_together():
     assert classify("p", 0.0, 1.8, 0.0, VDD, complete=False) is False
-    assert classify("p", 1.25, 0.0, 1.8, VDD, complete=False) is True
+    assert classify("p", 1.5, 0.0, 1.8, VDD, complete=False) is True
+    assert classify("p", 1.5, 0.31, 1.68, VDD, complete=False) is True  # late, the latch already resetting
     assert classify("n", 0.0, 0.0, 1.8, VDD, complete=False) is False
-    assert classify("n", 1.25, 1.8, 0.0, VDD, complete=False) is True
+    assert classify("n", 1.5, 1.8, 0.0, VDD, complete=False) is True
     with pytest.raises(RecordError):
         classify("p", 0.0, 0.0, 1.8, VDD, complete=False)  # latch high, Q not yet up
+    with pytest.raises(RecordError):
+        classify("p", 1.5, 1.8, 0.0, VDD, complete=False)  # Q high against a low latch
 
 
 def test_a_complete_cycle_reads_q_alone():
@@ -159,7 +162,7 @@ SETTLED = {"vbn": 0.704, "vbp": 0.729, "trp_p": 0.353, "trm_p": 0.303, "trp_n": 
 
 def test_the_settled_bias_passes_and_a_small_mismatch_move_too():
     assert bias_errors(SETTLED, SETTLED) == []
-    moved = {node: value + 0.005 for node, value in SETTLED.items()}
+    moved = {node: value + (0.015 if node.startswith("vb") else 0.07) for node, value in SETTLED.items()}
     assert bias_errors(moved, SETTLED) == []
 
 
@@ -187,3 +190,34 @@ def test_bias_deck_output_is_read_and_a_stalled_loop_refused():
         read_point("\n".join(lines[:-1]))
     with pytest.raises(RecordError):
         read_point("\n".join(lines + ["v(vbn) = garbled"]))
+
+
+# NO DECISION
+
+def test_a_balanced_sr_latch_after_the_cycle_is_no_decision():
+    # ss_cold sample 27 of the trim bench: Q at 0.945 V at 4.5 ns with the latch back in reset.
+    assert classify("p", 0.945, 1.712, 1.704, 1.71, complete=True) is None
+    assert classify("n", 0.9, 0.0, 0.01, VDD, complete=True) is None
+    with pytest.raises(RecordError):
+        classify("p", 0.945, 0.0, 1.71, 1.71, complete=True)  # the latch still deciding
+
+
+def test_no_decision_ends_a_narrow_search_at_the_held_input():
+    search = ThresholdSearch(0.791, 3.2e-3, 0.1e-3)
+    for high in (True, False, True, False, True):
+        search.record(high)
+    held = search.held
+    search.record(None)
+    assert search.done and search.metastable and search.threshold == held
+
+
+def test_no_decision_in_a_wide_window_fails():
+    search = ThresholdSearch(0.791, 3.2e-3, 0.1e-3)
+    with pytest.raises(RecordError, match="lost its gain"):
+        search.record(None)
+
+
+def test_no_decision_in_the_production_search_reads_low():
+    search = CodeSearch(0.8)
+    search.record(None)
+    assert search.high == 0 and search.low == -8

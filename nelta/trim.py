@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import RecordError
 from .bias import settled_point
-from .search import UNITS, TYPE_UNIT_MV, Loads, Searcher, Slice, move, open_search
+from .search import UNITS, TYPE_UNIT_MV, Loads, Searcher, Slice, open_search
 
 # The worst headroom cases: the PMOS-input slice on the highest tap below 0.8 V and the NMOS-input
 # slice on the lowest tap above it.
@@ -29,7 +29,11 @@ DRIFT = 2.5e-3
 STEP_SPREAD = 0.4
 
 # Span at -7 over the span at +7 from code 0 (nominal drawn slices at ss_cold, 40.5/44.8 and 45.8/46.5).
+# On a sample die the ratio spread from 0.82 to 1.21, and the spans at ss_cold reached 1.27 and 1.42 times
+# their 27 C values (trim_diagnostics at ss_cold, samples 2, 8 and 9), so the windows allow for both.
 MINUS_RATIO = {"p": 0.9, "n": 0.985}
+ASYMMETRY = 0.2
+SPAN_DRIFT = 0.15
 
 
 def nominal_shift(piece, code):
@@ -139,17 +143,17 @@ def diagnostics_run(searcher, low, corner, vdd, temp, nominal):
     windows = {}
     for piece in SLICES:
         span = seven_low[piece.name] - zero_low[piece.name]
-        windows[piece.name] = (zero_low[piece.name] - MINUS_RATIO[piece.kind] * span, 2e-3 + 0.05 * abs(span))
+        windows[piece.name] = (zero_low[piece.name] - MINUS_RATIO[piece.kind] * span, 2e-3 + ASYMMETRY * abs(span))
     minus_low = thresholds(searcher, minus, windows, SPAN)
 
     # CORNER
     searcher.enter(vdd, temp, corner, [corner[f"tap{k}"] for k in range(1, 32)])
     windows = {name: (zero_low[name] - low_tap[name] + tap[name], DRIFT) for name in zero_low}
     zero_corner = thresholds(searcher, zero, windows, COARSE)
-    windows = {name: (zero_corner[name] + seven_low[name] - zero_low[name], 2e-3 + 0.1 * abs(seven_low[name] - zero_low[name]))
+    windows = {name: (zero_corner[name] + seven_low[name] - zero_low[name], 2e-3 + SPAN_DRIFT * abs(seven_low[name] - zero_low[name]))
                for name in zero_low}
     seven_corner = thresholds(searcher, seven, windows, SPAN)
-    windows = {name: (zero_corner[name] + minus_low[name] - zero_low[name], 2e-3 + 0.1 * abs(minus_low[name] - zero_low[name]))
+    windows = {name: (zero_corner[name] + minus_low[name] - zero_low[name], 2e-3 + SPAN_DRIFT * abs(minus_low[name] - zero_low[name]))
                for name in zero_low}
     minus_corner = thresholds(searcher, minus, windows, SPAN)
 

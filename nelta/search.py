@@ -318,7 +318,8 @@ class Phase:
 def stop_conditions(slices, vdd):
     """Stops once every slice has decided: Q near the supply, or the latch outputs of a low decision (Q stays low).
     The PMOS-input slice's NAND latch resets on A2 falling, the NMOS-input slice's NOR latch on A2 rising."""
-    high, low = f"{0.78 * vdd:.3f}", f"{0.17 * vdd:.3f}"
+    # The stops ask for more than classify() reads as decided, since a stop is met at the first point past its level.
+    high, low = f"{0.8 * vdd:.3f}", f"{0.15 * vdd:.3f}"
     cases = []
     for piece in slices:
         x = f"x{piece.name}"

@@ -221,3 +221,12 @@ def test_no_decision_in_the_production_search_reads_low():
     search = CodeSearch(0.8)
     search.record(None)
     assert search.high == 0 and search.low == -8
+
+
+def test_a_stop_level_met_is_read_as_decided():
+    # ss_hot sample 21 of the trim bench stopped with A2 at 0.29074 V, past a stop level of 0.291 V.
+    for vdd in (1.71, 1.8, 1.89):
+        stops = " ".join(stop_conditions([Slice("p", "p", 16)], vdd))
+        low = float(stops.split("v(xp.a2) < ")[1].split()[0])
+        high = float(stops.split("v(xp.a1) > ")[1].split()[0])
+        assert classify("p", 0.0, high + 1e-6, low - 1e-6, vdd, complete=False) is False

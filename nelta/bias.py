@@ -9,10 +9,12 @@ TAPS = 31
 BIAS_NODES = ("vbn", "vbp", "trp_p", "trm_p", "trp_n", "trm_n")
 
 # Search decks must find the bias within these of the settled values at the first decision of a phase.
-# Mismatch moved VBN and VBP by up to 15 mV and the trim references by up to 72 mV (trp_p) in the first
-# twelve ss_cold samples of the trim bench, while the low-current state of the PMOS loop moves VBP by
-# about 130 mV and the PMOS-input references by about 300 mV.
-TOLERANCE = {"vbn": 0.05, "vbp": 0.05, "trp_p": 0.15, "trm_p": 0.15, "trp_n": 0.15, "trm_n": 0.15}
+# On the nominal die they agree within 0.1 mV. Mismatch moved VBN and VBP by up to 15 mV and the trim
+# references by up to 72 mV (trp_p) in the first twelve ss_cold samples of the trim bench, so sample runs
+# take the wider tolerance. The low-current state of the PMOS loop moves VBP by about 130 mV and the
+# PMOS-input references by about 300 mV.
+TOLERANCE = {"vbn": 0.02, "vbp": 0.02, "trp_p": 0.04, "trm_p": 0.04, "trp_n": 0.04, "trm_n": 0.04}
+MISMATCH_TOLERANCE = {"vbn": 0.05, "vbp": 0.05, "trp_p": 0.15, "trm_p": 0.15, "trp_n": 0.15, "trm_n": 0.15}
 
 # A replica output this close to a rail means the bias loop did not start.
 RAIL_MARGIN = 0.03

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import LEVELS, RecordError
-from .bias import BIAS_NODES, bias_errors, settled_point
+from .bias import BIAS_NODES, TOLERANCE, bias_errors, settled_point
 from .session import Session, temperatures
 
 SLICES = LEVELS - 1
@@ -383,6 +383,7 @@ class Searcher:
     slices: list
     vdd: float
     bias: dict
+    tolerance: dict = field(default_factory=lambda: dict(TOLERANCE))
     phase: Phase = None
     transients: int = 0
     codes: dict = field(default_factory=dict)
@@ -461,7 +462,7 @@ class Searcher:
         for index in ("0", "last"):
             seen = dict(zip(BIAS_NODES, session.values([f"v({node})[{index}]" for node in BIAS_NODES])))
             session.note(f"bias at point {index}: " + " ".join(f"{node} {seen[node]:.4f}" for node in BIAS_NODES))
-            errors = bias_errors(seen, phase.bias)
+            errors = bias_errors(seen, phase.bias, self.tolerance)
             if errors:
                 raise RecordError(f"the bias at {phase.vdd:g} V and {phase.temp:g} C is not the settled one: {'; '.join(errors)}")
         worst = 0

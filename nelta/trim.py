@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from . import RecordError
-from .bias import settled_point
+from .bias import MISMATCH_TOLERANCE, TOLERANCE, settled_point
 from .search import UNITS, TYPE_UNIT_MV, Loads, Searcher, Slice, open_search
 
 # The worst headroom cases: the PMOS-input slice on the highest tap below 0.8 V and the NMOS-input
@@ -198,7 +198,7 @@ def main(argv=None):
         corner = settled_point(folder, header, netlist, vdd, temp)
         name = "diagnostics" if options.diagnostics else "trim"
         with open_search(folder, header, netlist, SLICES, 1.8, low, LOADS, name) as session:
-            searcher = Searcher(session, SLICES, 1.8, low)
+            searcher = Searcher(session, SLICES, 1.8, low, TOLERANCE if nominal else MISMATCH_TOLERANCE)
             run = diagnostics_run if options.diagnostics else trim_run
             figures = run(searcher, low, corner, vdd, temp, nominal)
     except RecordError as error:

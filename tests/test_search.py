@@ -3,7 +3,7 @@ import math
 import pytest
 
 from nelta import RecordError
-from nelta.bias import BIAS_NODES, bias_errors, check_started, read_point
+from nelta.bias import BIAS_NODES, MISMATCH_TOLERANCE, bias_errors, check_started, read_point
 from nelta.search import (CodeSearch, MAGNITUDES_MV, Slice, ThresholdSearch, check_end, classify, how_it_ended, move,
                           read_decision, run_parallel, stop_conditions)
 from nelta.session import read_values
@@ -160,15 +160,16 @@ def test_moves_follow_the_graded_magnitudes():
 SETTLED = {"vbn": 0.704, "vbp": 0.729, "trp_p": 0.353, "trm_p": 0.303, "trp_n": 1.653, "trm_n": 1.582}
 
 
-def test_the_settled_bias_passes_and_a_small_mismatch_move_too():
+def test_the_settled_bias_passes_and_a_mismatch_move_only_in_a_sample_run():
     assert bias_errors(SETTLED, SETTLED) == []
     moved = {node: value + (0.015 if node.startswith("vb") else 0.07) for node, value in SETTLED.items()}
-    assert bias_errors(moved, SETTLED) == []
+    assert bias_errors(moved, SETTLED, MISMATCH_TOLERANCE) == []
+    assert len(bias_errors(moved, SETTLED)) == 4
 
 
 def test_the_low_current_state_fails():
     low = dict(SETTLED, vbp=0.86, trp_p=0.01, trm_p=0.01)
-    errors = bias_errors(low, SETTLED)
+    errors = bias_errors(low, SETTLED, MISMATCH_TOLERANCE)
     assert [error.split()[0] for error in errors] == ["vbp", "trp_p", "trm_p"]
 
 

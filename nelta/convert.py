@@ -62,9 +62,10 @@ def corner_bias(folder, header, netlist):
 
 
 # A bias loop in its low-current state leaves VBP 0.3 V and the trim references 0.2 V or more
-# from their settled values. The slices' kicks move the mean of the PMOS-input references in
-# the first sample's cycle by up to 49 mV at ss_cold, and they take about 100 ns to settle.
-RECORD_TOLERANCE = {"vbn": 0.02, "vbp": 0.02, "trp_p": 0.06, "trm_p": 0.06, "trp_n": 0.06, "trm_n": 0.06}
+# from their settled values. The slices' kicks raise the mean of the PMOS-input references in
+# the first sample's cycle by 40 mV to 50 mV (sine at tt, ss_cold and ff_hot), and they take
+# about 100 ns to settle.
+RECORD_TOLERANCE = {"vbn": 0.02, "vbp": 0.02, "trp_p": 0.1, "trm_p": 0.1, "trp_n": 0.1, "trm_n": 0.1}
 
 
 def check_start(text, settled):

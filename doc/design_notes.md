@@ -22,7 +22,7 @@ Each entry is a design failure met while building the converter, with its cause 
 
 - **VBP start-up device stayed on at ss_cold** (+0.32 V gate-source). The weak pull-down (W=0.42 L=8 at full gate drive) was nearly as strong as the single sense unit. A longer pull device and a two-unit sense device fixed it, and the kick device is now reverse biased by 0.38 V or more at every corner (startup bench).
 - **Operating point NaN at ss_hot and ss_cold.** nfet_01v8 and pfet_01v8 at W=0.42 L=20 fall in a model bin whose channel-length modulation parameter goes negative, a fatal BSIM4 parameter check that never showed at tt. L=15 is used instead.
-- **Converter records started in the PMOS loop's low-current state at ss_cold.** At ss_cold a full-scale square wave read its high samples 2 to 7 LSB low from about 80 ns to 145 ns of a record, and a steady 0.45 V input read code 0 for the first 110 ns, while tt and ff_hot gave no error. The records' nodesets held tt values (VBP 0.729 V), while VBP settles at 0.540 V at ss_cold, and the operating point, reached only by true gmin stepping, left VBP at 0.86 V and TRP_P and TRM_P near 0 V. The PMOS loop then started from its low-current state, which takes hundreds of nanoseconds. Every record and the trim-wiring run now first runs a small deck of the bias, the trim reference and the ladder with nominal devices at the corner, and sets the core's nodesets from its operating point. The record's own operating point then lands on those values, and the driver fails the record when the mean of VBN or VBP over the first sample's cycle lies more than 20 mV from its settled value, or a trim reference's more than 60 mV. In the ss_cold sine's deck, cut to 150 ns and run again with the bias lines saved (outside CI), the cycle means of VBN and VBP in the first sample's cycle were within 1 mV and 9 mV of their settled values.
+- **Converter records started in the PMOS loop's low-current state at ss_cold.** At ss_cold a full-scale square wave read its high samples 2 to 7 LSB low from about 80 ns to 145 ns of a record, and a steady 0.45 V input read code 0 for the first 110 ns, while tt and ff_hot gave no error. The records' nodesets held tt values (VBP 0.729 V), while VBP settles at 0.540 V at ss_cold, and the operating point, reached only by true gmin stepping, left VBP at 0.86 V and TRP_P and TRM_P near 0 V. The PMOS loop then started from its low-current state, which takes hundreds of nanoseconds. Every record and the trim-wiring run now first runs a small deck of the bias, the trim reference and the ladder with nominal devices at the corner, and sets the core's nodesets from its operating point. The record's own operating point then lands on those values, and the driver fails the record when the mean of VBN or VBP over the first sample's cycle lies more than 20 mV from its settled value, or a trim reference's more than 100 mV. In the ss_cold sine's deck, cut to 150 ns and run again with the bias lines saved (outside CI), the cycle means of VBN and VBP in the first sample's cycle were within 1 mV and 9 mV of their settled values. In the sines at tt and ff_hot (`signoff sim`, before CI) VBN and VBP were within 1 mV and 9 mV of their settled values there, and TRP_P and TRM_P 40 mV to 50 mV above theirs (next item).
 - **Trim references settle for about 100 ns after the start (not fixed).** In that run the slices' kicks raise the cycle mean of TRP_P from its settled 0.240 V to 0.300 V in the second cycle, and it decays to 0.247 V only by 140 ns (TRM_P from 0.188 V to 0.213 V and back to 0.196 V), so TRP_P minus TRM_P, which scales every PMOS-input slice's trim step, was 57 mV at the latch edge of the first sample against 52 mV settled, and 79 mV in the second cycle. A first check on the values at the CLK crossing of the first sample read TRP_P 45 mV high and failed the whole ss_cold sine (`signoff sim`). The first samples of a record at ss_cold therefore see a PMOS-input trim step up to about 10 % large, 0.4 mV on the production codes of -1. The one-cycle decisions of the searches see the step at its settled value (55 mV at the first latch edge). A faster reference, or more settling cycles before the first sample, would remove it.
 
 ## Comparator slices

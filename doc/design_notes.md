@@ -43,6 +43,13 @@ Each entry is a design failure met while building the converter, with its cause 
 - **Offset drift of 10 mV to 37 mV at ss and 1.71 V on the drawn slices (a bench fault).** The trim bench read each decision at 2.5 ns, and the drawn PMOS slice at ss and 1.71 V sets Q later than that, so late high decisions read as low and the search moved the threshold up. The schematic and the other corners decide in time. The bench now reads Q at 4.5 ns (the SR latch holds it until the converter's register reads it at the next rising edge), which took the nominal PMOS slice's drift at ss_hot from 36.8 mV to 0.15 mV on the same layout.
 - **Comparator noise left out the latch.** The estimate now adds the latch input pair and trim fingers: one slice of each type is held in its integrating state by sources on X1, X2, O1, O2 and the preamp outputs, .noise gives the difference of the X currents referred to the latch input, integrated over a bandwidth of 1/(2 tint) with tint from the transient, and referred to H through the preamp's DC gain. At tt the latch adds 0.23 mV (PMOS) and 0.26 mV (NMOS) rms to the preamp's 0.50 mV and 0.56 mV on the schematic (comparator bench).
 - **One ss_cold trim sample ended without a value.** In the CI run of commit 875f063, sample 9's NMOS-input slice is 23 mV low before trim, so its threshold at code -7 at ss_cold lies near 0.70 V, about 100 mV below its tap. There the slice reads high down to 0.652 V, since its input pair's tail has lost its headroom at ss and -40 C (0.13 V at the tap already), and the search widens its window until it stops the run. Its PMOS-input slice also leaves Q between the rails at 4.5 ns in some decisions near its threshold at code -7. The same deck run without signoff's start-up file draws another mismatch sample and completes, which is why the sample passed outside signoff. The span at code -7 of such a sample can only be measured once the NMOS-input slice keeps its gain 100 mV below its tap at ss_cold, or the span is judged where the slice works. The ladder refit of this release removed one resistor, so every mismatch sample now draws different values from the same seed (tt sample 1 went from -6.9 mV to -3.6 mV before trim on its PMOS-input slice and from -8.4 mV to +13.6 mV on its NMOS-input one), and no sample of the new draws ends without a value. The offset rows are met on these draws at every corner, with the NMOS-input slice at +5.94 mV at ff_hot, so the headroom case of the old sample 9 could come back with any change that moves the draws. It is fixed by the next item.
+- **Trim search on stale taps, and two search faults.** The trim bench searched and judged at 0.77264 V and 0.79713 V, the taps before the ladder's refit, 6.3 mV and 6.1 mV above the refitted ones. Its search also quit on its sixth widening even when that window held the threshold, printed twice the width it had searched, and read a transient that stopped early as a low decision, which is how the old ss_cold sample 37 came to end with "no threshold within 102 mV". The trim benches are now one driver (`nelta/trim.py`) on the search that also finds the converter's production codes (`nelta/search.py`), run as one ngspice process a sample through a pipe so that the sample's mismatch draw holds for every search. Each run takes the taps and the settled bias from a deck of the nominal bias, trim reference and ladder at 27 C and 1.8 V and at the corner, searches the PMOS-input slice on tap 16 and the NMOS-input slice on tap 17, and fails when a slice's own tap or the bias at a phase's first decision lies away from those values. A decision counts only when its transient ended on a decision or at its end time, and the widening limit is tested only when a search must widen again. All 40 samples now run to their end at every corner (`signoff sim`, before CI).
+- **Bias check too tight in mismatch samples.** At 20 mV on VBN and VBP and 40 mV on the trim references, 4 of 12 ss_cold samples failed the start check, since mismatch moves the references by up to 72 mV and VBN and VBP by up to 15 mV. Sample runs now allow 50 mV and 150 mV, and the nominal die keeps 20 mV and 40 mV, where the deck agrees with the settled values within 0.1 mV. The low-current state (VBP 130 mV high, references 300 mV low) is still caught.
+- **Late decisions and a balanced SR latch.** At ss_cold a high decision had Q rising through 1.16 V at 3.5 ns while the latch was already resetting, so the transient now stops only once Q passes 0.85 of the supply. In sample 27 at ss_cold Q sat at 0.945 V at 4.5 ns with the latch back in reset, 0.04 mV from the threshold, so a balanced SR latch is taken as the threshold when the search interval is within 1 mV and fails the run when it is wider (the slice has lost its gain there); the production search reads it as low. At ss_hot (sample 21) a stop fired at 0.29074 V against a reading limit of 0.2907 V, so the stops now ask for 0.15 and 0.8 of the supply while the reading accepts 0.17 and 0.78.
+- **Operating point of every decision in gmin stepping.** Newton from the nodesets never converged in the trim deck (194 iterations a decision). The option noopiter takes it to 93, and the deck starts at 27 C and 1.8 V, so a sample needs only one reset.
+- **Offset after trim of the NMOS-input slice at ss_cold (not met).** With the real taps, the NMOS-input slice reads -6.47 mV at 3 sigma about a mean of -0.65 mV at ss_cold (40 samples, `signoff sim`, before CI); every other corner and the PMOS-input slice hold within 6 mV. A model of the search on these samples' measured spreads puts a rounding floor of about 4.7 mV under two terms of about 0.85 mV each, the trim step's ratio of 1.08 at ss_cold and a code-0 drift of about 1 mV sigma. Measuring each die's code gap in the production search (-6.63 mV in the model) and per-type units (-6.54 mV) gave nothing, so the fix lies in the slice's drift and the replica, not in the search.
+- **Trim span below 30 mV on some dies (not met).** The per-die range row reads 24.9 mV to 26.5 mV on 2 to 3 of 10 samples at every corner (trim diagnostics bench). Sample 7's NMOS-input step is 2.3 mV, because its replica's outputs differ by 44.5 mV against 71 mV nominal, and the NMOS-input step spreads by 20 % sigma over these 10 samples, against the 12 % to 14 % that the CI run of commit 12aca9d gave over 40. This is the replica's offset (open item replica_offset).
+- **Trim samples still cost more than planned.** A trim sample now takes 19 one-cycle transients (56 to 84 before) and 26 s to 38 s on a loaded machine, each transient 1.0 s to 1.8 s at a 10 ps step (244 points, about 1,080 Newton iterations), plus about 2.3 s to load the deck and reset, so the trim bench costs about 88 core-minutes for its 164 runs, against 150 for the old bench and 40 planned. The diagnostics take 42 to 66 transients and about 75 s a sample, 55 core-minutes for 44 runs against 15 planned.
 - **NMOS-input slice on a tap below 0.8 V.** The refitted ladder puts tap 16 at 0.791 V, where slice 16 was an NMOS-input slice, and its tail had 0.12 V of drain-source voltage at ss_cold at the tap (comparator bench, CI run of commit 12aca9d). A slice 23 mV low before trim then lost its tail at its code -7 threshold (item above). Slice 16 is now a PMOS-input slice, as the specification asks for taps below 0.8 V, so the array holds 16 PMOS-input and 15 NMOS-input slices. At ss_cold the PMOS-input tail at tap 16 has 0.26 V and the NMOS-input tail at tap 17 (0.816 V) 0.14 V, and with H swept 90 mV either side of the tap, which covers the trim range and 3 sigma of offset before trim, the tail current falls by at most 0.9 % (PMOS-input) and 2.7 % (NMOS-input) from its value at the tap (comparator bench, `signoff sim` at ss_cold, rows cmp_tail_fall_p and cmp_tail_fall_n).
 - **Comparator bench on the old taps.** The bench stepped H by 12.5 mV about 0.775 V and 0.8 V, written into the deck, while the refit had moved taps 15 and 16 to 0.766 V and 0.791 V, so its slow side had only 3.5 mV to 3.8 mV of overdrive and the worst delay at ss_cold read 1.41 ns. The bench now takes taps 16 and 17 from the operating point of its own nominal ladder at the corner, sets the held inputs from them, and prints how far the taps move while the slices amplify (0.19 mV at ss_cold, row cmp_tap_drift). The worst delay at ss_cold with 12.5 mV about the real taps is 1.30 ns (`signoff sim` at ss_cold).
 - **Tail current sweep read a 27.6 % fall at ss_hot (a bench fault).** The first cut of the headroom sweep took the supply current with H exactly on the tap as its reference, and at ss_hot that operating point, and two others of a finer sweep, held the SR latch of the PMOS-input case at its metastable point, which adds about 20 uA of crossover current to the tail's 54.4 uA. The latch holds its state while it is reset, so its state does not depend on H. Such a point can only raise the current, so the reference is now the smallest of the three points about the tap, and the fall at ss_hot reads 0.60 % (the sweep rerun alone on the ss_hot deck, outside CI).

@@ -1,6 +1,6 @@
 CORNER ?= tt
 CONFIG := signoff/nelta.toml
-BENCHES := th comparator clkgen trim startup ladder ramp sine
+BENCHES := th comparator clkgen trim trim_diagnostics startup ladder ramp sine
 PYTHON ?= python3
 
 .PHONY: all setup test rtl core check-core convert signoff late-slice $(addprefix bench-,$(BENCHES))

@@ -78,4 +78,4 @@ On a fresh machine of this kind, two commands do all the set-up that they need:
 
 `make layout` draws the slices alone.
 
-`make bench-NAME CORNER=ss_cold` runs one bench at one corner (NAME is one of th, comparator, clkgen, trim, startup, ladder, ramp, sine), `make wiring` runs the trim-wiring run, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests, builds the layout and then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, each bench's run time, the simulation core-minutes and the wall time.
+`make bench-NAME CORNER=ss_cold` runs one bench at one corner (NAME is one of th, comparator, clkgen, trim, trim_diagnostics, startup, ladder, ramp, sine), `make wiring` runs the trim-wiring run, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests, builds the layout and then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, each bench's run time, the simulation core-minutes and the wall time.

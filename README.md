@@ -5,14 +5,14 @@ NELTA is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 with per-comparator of
 ```
              CLK ──► clkgen ──► PHI_B, PHI_T, PHI_R, PHI_RB, PHI_L, PHI_LB
                                       │
- VIN ─(50 Ω)─► T/H ── H ──┬──► slice_p x15 (taps 1..15)  ─┐  T[31:1]   encoder      D[4:0]
-                          └──► slice_n x16 (taps 16..31) ─┴──────────► majority ──► Gray ──► reg ──► binary ──►
+ VIN ─(50 Ω)─► T/H ── H ──┬──► slice_p x16 (taps 1..16)  ─┐  T[31:1]   encoder      D[4:0]
+                          └──► slice_n x15 (taps 17..31) ─┴──────────► majority ──► Gray ──► reg ──► binary ──►
  VREFP ── ladder (32 x res_high_po) ── VREFN        ▲ taps            ▲ TRIM[123:0] (fuses)          ▲ CLK, RST_N
           bias (constant-gm, start-up) ── VBN, VBP ─┘
           trimref (replica preamps) ── TRP, TRM to the trim fingers
 ```
 
-The sampler is a bootstrapped NMOS switch with bottom-plate sampling onto 0.8 pF. Each of the 31 slices has a resistor-loaded preamplifier, a StrongARM latch with a signed 4-bit trim on its internal nodes and an SR latch. Slices 1 to 15 have PMOS input pairs and slices 16 to 31 NMOS ones. The encoder corrects single bubbles by three-input majority, registers the Gray code and converts it to binary after the register.
+The sampler is a bootstrapped NMOS switch with bottom-plate sampling onto 0.8 pF. Each of the 31 slices has a resistor-loaded preamplifier, a StrongARM latch with a signed 4-bit trim on its internal nodes and an SR latch. Slices 1 to 16 have PMOS input pairs and slices 17 to 31 NMOS ones, so that every input pair keeps its tail in saturation when slow and cold. The encoder corrects single bubbles by three-input majority, registers the Gray code and converts it to binary after the register.
 
 ## Results
 

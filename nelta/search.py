@@ -457,14 +457,17 @@ class Searcher:
         return decisions
 
     def check_start(self):
-        """The bias and the taps that the first decision of a phase saw, against the settled values."""
+        """The bias and the taps that the first decision of a phase started from, against the settled values.
+
+        The operating point is checked, not the end of the decision: there the 31 slices of the production
+        search have kicked TRP_P 72 mV above its settled value (tt), which says nothing of the start.
+        """
         phase, session = self.phase, self.session
-        for index in ("0", "last"):
-            seen = dict(zip(BIAS_NODES, session.values([f"v({node})[{index}]" for node in BIAS_NODES])))
-            session.note(f"bias at point {index}: " + " ".join(f"{node} {seen[node]:.4f}" for node in BIAS_NODES))
-            errors = bias_errors(seen, phase.bias, self.tolerance)
-            if errors:
-                raise RecordError(f"the bias at {phase.vdd:g} V and {phase.temp:g} C is not the settled one: {'; '.join(errors)}")
+        seen = dict(zip(BIAS_NODES, session.values([f"v({node})[0]" for node in BIAS_NODES])))
+        session.note("bias at the operating point: " + " ".join(f"{node} {seen[node]:.4f}" for node in BIAS_NODES))
+        errors = bias_errors(seen, phase.bias, self.tolerance)
+        if errors:
+            raise RecordError(f"the bias at {phase.vdd:g} V and {phase.temp:g} C is not the settled one: {'; '.join(errors)}")
         worst = 0
         for piece in self.slices:
             seen, = session.values([f"v(tap{piece.tap})[0]"])

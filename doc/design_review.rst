@@ -84,7 +84,9 @@ First review
    * - A pfet_01v8 pair leaves its tail no headroom at tap 15 at ss_cold.
      - minor
      - pfet_01v8_lvt pair with its n-well tied to the common source.
-     - comparator bench prints the tail's Vds at taps 15 and 16 at every corner.
+     - comparator bench prints the tail's Vds at taps 16 (PMOS-input, since slice 16 became
+       one) and 17 at every corner, and the tail current's fall over each tap's input span
+       (rows cmp_tail_fall_p and cmp_tail_fall_n).
    * - 250 uA through the references' source resistance moves the end taps by 0.23 mV per
        ohm.
      - minor
@@ -165,7 +167,7 @@ record, and the second revision of the plan was read against it.
        trims away the ladder's designed shift.
      - serious
      - Search and judge against the tap voltage as the nominal ladder sets it.
-     - trim bench (searches and judges against taps 15 and 16 of the nominal ladder); the
+     - trim bench (searches and judges against taps 16 and 17 of the nominal ladder); the
        converter benches' production search holds each slice at its own nominal tap; rows
        offset_after_p, offset_after_n, ramp_code_errors and sine_code_errors.
    * - A uniform 5.9 mV step leaves 5.1 mV of rounding at 3 sigma, and no uniform step meets

@@ -44,6 +44,7 @@ Each entry is a design failure met while building the converter, with its cause 
 - **Comparator noise left out the latch.** The estimate now adds the latch input pair and trim fingers: one slice of each type is held in its integrating state by sources on X1, X2, O1, O2 and the preamp outputs, .noise gives the difference of the X currents referred to the latch input, integrated over a bandwidth of 1/(2 tint) with tint from the transient, and referred to H through the preamp's DC gain. At tt the latch adds 0.23 mV (PMOS) and 0.26 mV (NMOS) rms to the preamp's 0.50 mV and 0.56 mV on the schematic (comparator bench).
 - **One ss_cold trim sample ended without a value.** In the CI run of commit 875f063, sample 9's NMOS-input slice is 23 mV low before trim, so its threshold at code -7 at ss_cold lies near 0.70 V, about 100 mV below its tap. There the slice reads high down to 0.652 V, since its input pair's tail has lost its headroom at ss and -40 C (0.13 V at the tap already), and the search widens its window until it stops the run. Its PMOS-input slice also leaves Q between the rails at 4.5 ns in some decisions near its threshold at code -7. The same deck run without signoff's start-up file draws another mismatch sample and completes, which is why the sample passed outside signoff. The span at code -7 of such a sample can only be measured once the NMOS-input slice keeps its gain 100 mV below its tap at ss_cold, or the span is judged where the slice works. The ladder refit of this release removed one resistor, so every mismatch sample now draws different values from the same seed (tt sample 1 went from -6.9 mV to -3.6 mV before trim on its PMOS-input slice and from -8.4 mV to +13.6 mV on its NMOS-input one), and no sample of the new draws ends without a value. The offset rows are met on these draws at every corner, with the NMOS-input slice at +5.94 mV at ff_hot, so the headroom case of the old sample 9 could come back with any change that moves the draws. It is fixed by the next item.
 - **Trim search on stale taps, and two search faults.** The trim bench searched and judged at 0.77264 V and 0.79713 V, the taps before the ladder's refit, 6.3 mV and 6.1 mV above the refitted ones. Its search also quit on its sixth widening even when that window held the threshold, printed twice the width it had searched, and read a transient that stopped early as a low decision, which is how the old ss_cold sample 37 came to end with "no threshold within 102 mV". The trim benches are now one driver (`nelta/trim.py`) on the search that also finds the converter's production codes (`nelta/search.py`), run as one ngspice process a sample through a pipe so that the sample's mismatch draw holds for every search. Each run takes the taps and the settled bias from a deck of the nominal bias, trim reference and ladder at 27 C and 1.8 V and at the corner, searches the PMOS-input slice on tap 16 and the NMOS-input slice on tap 17, and fails when a slice's own tap or the bias at a phase's first decision lies away from those values. A decision counts only when its transient ended on a decision or at its end time, and the widening limit is tested only when a search must widen again. All 40 samples now run to their end at every corner (`signoff sim`, before CI).
+- **Every record failed the search's start check in the first CI run of this release.** The shared search checked the bias and trim references both at the operating point of a phase's first decision and at the end of that decision. In the 31-slice production search at tt the end of the first decision found TRP_P at 0.425 V against 0.353 V settled, because all 31 slices had just kicked it, so the ramp, the four sines and the trim-wiring run stopped before their records (CI run of commit 50cc317). The check now reads the operating point alone, which is where a start in the low-current state shows, and the 31-slice search at tt then found its codes as before (-1 on slices 1 to 19, 0 above, in 6.4 minutes, run alone outside CI).
 - **Bias check too tight in mismatch samples.** At 20 mV on VBN and VBP and 40 mV on the trim references, 4 of 12 ss_cold samples failed the start check, since mismatch moves the references by up to 72 mV and VBN and VBP by up to 15 mV. Sample runs now allow 50 mV and 150 mV, and the nominal die keeps 20 mV and 40 mV, where the deck agrees with the settled values within 0.1 mV. The low-current state (VBP 130 mV high, references 300 mV low) is still caught.
 - **Late decisions and a balanced SR latch.** At ss_cold a high decision had Q rising through 1.16 V at 3.5 ns while the latch was already resetting, so the transient now stops only once Q passes 0.85 of the supply. In sample 27 at ss_cold Q sat at 0.945 V at 4.5 ns with the latch back in reset, 0.04 mV from the threshold, so a balanced SR latch is taken as the threshold when the search interval is within 1 mV and fails the run when it is wider (the slice has lost its gain there); the production search reads it as low. At ss_hot (sample 21) a stop fired at 0.29074 V against a reading limit of 0.2907 V, so the stops now ask for 0.15 and 0.8 of the supply while the reading accepts 0.17 and 0.78.
 - **Operating point of every decision in gmin stepping.** Newton from the nodesets never converged in the trim deck (194 iterations a decision). The option noopiter takes it to 93, and the deck starts at 27 C and 1.8 V, so a sample needs only one reset.

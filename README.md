@@ -16,13 +16,13 @@ The sampler is a bootstrapped NMOS switch with bottom-plate sampling onto 0.8 pF
 
 ## Results
 
-Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and every transistor bench simulates their extraction. The drawn-slice figures below are from the CI sign-off run of commit CICOMMIT on a clean clone with an empty HOME (`signoff run signoff/nelta.toml`, corners tt, ss_cold, ss_hot and ff_hot). The schematic column is the CI run of commit 21065e9, before the layout, the graded trim and the production codes.
+Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and every transistor bench simulates their extraction. The drawn-slice figures below are from the CI sign-off run of commit ccd29d7 on a clean clone with an empty HOME (`signoff run signoff/nelta.toml`, corners tt, ss_cold, ss_hot and ff_hot). The schematic column is the CI run of commit 21065e9, before the layout, the graded trim and the production codes.
 
 | Row | Limit | Schematic, worst corner (CI of 21065e9) | Drawn slices, tt | Drawn slices, worst corner | Bench |
 |---|---|---|---|---|---|
 | Track-and-hold SFDR, 0.8 Vpp at 96.875 MHz | at least 40 dB | 47.2 dB (ff_hot) | 55.4 dB | 52.6 dB (ff_hot) | th |
 | Comparator delay, 12.5 mV overdrive about taps 16 and 17 | at most 1.5 ns | 0.57 ns (ss_cold) | 0.94 ns | 1.30 ns (ss_cold) | comparator |
-| Comparator delay, drawn slices alone | at most 1.5 ns | not drawn | SLICE_TT ns | SLICE_WORST | slice (`signoff/nelta_slice.toml`) |
+| Comparator delay, drawn slices alone | at most 1.5 ns | not drawn | 0.93 ns | 1.32 ns (ss_cold) | slice (`signoff/nelta_slice.toml`) |
 | Trim span in each direction, nominal die | at least 30 mV | 37.8 mV (ss_hot) | 38.0 mV | 36.3 mV (ss_hot) | trim |
 | Trim span on every die, 10 samples (own row) | at least 30 mV | not built | 26.2 mV | 24.9 mV (ss_hot), not met | trim_diagnostics |
 | Offset after trim, PMOS-input slice, 3 sigma of 40 samples | within 6 mV | -6.6 mV (ff_hot), no value at ss_cold | -3.0/+4.0 mV | -4.5/+5.1 mV (ss_cold) | trim |
@@ -30,16 +30,16 @@ Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and 
 | Preamp tail current fall over the tap, trim range and 3 sigma (own rows) | at most 5 % | not built | 0.36 % and 0.81 % | 0.86 % and 2.49 % (ss_cold) | comparator |
 | Bias current 2 us after a 1 us supply ramp | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | startup |
 | Bias loop overshoot after a current step (own row) | at most 0.1 | not built | below 2e-7 | below 3e-7 | startup |
-| Codes absent from the 128-sample ramp, ramp samples off the ideal quantizer | 0 and 0 | 0 and 0 (tt) | RAMP_TT | | ramp |
-| Sine samples off the ideal quantizer, codes absent from the sine | 0 and 0 | 0 and 0 (tt) | SINE_TT | | sine |
-| Largest code error, 128-sample sine | at most 1 LSB | 1 LSB (all) | SINE_MAX_TT | SINE_MAX_WORST | sine |
-| Analog power, ladder included | at most 16 mW | 6.97 mW (tt) | POWER_TT | | sine |
-| Trim-wiring run (own row) | 0 slices | not built | WIRING_TT | | wiring |
+| Codes absent from the 128-sample ramp, ramp samples off the ideal quantizer | 0 and 0 | 0 and 0 (tt) | 0 and 0 | | ramp |
+| Sine samples off the ideal quantizer, codes absent from the sine | 0 and 0 | 0 and 0 (tt) | 0 and 0 | | sine |
+| Largest code error, 128-sample sine | at most 1 LSB | 1 LSB (all) | 1 LSB | 1 LSB (every corner) | sine |
+| Analog power, ladder included | at most 16 mW | 6.97 mW (tt) | 12.4 mW | | sine |
+| Trim-wiring run (own row) | 0 slices | not built | 0 | | wiring |
 | Encoder late-slice check (own row) | 0 misses | 0 | 0 (logic) | | encoder_late |
 
 Slice 16 is now a PMOS-input slice, since its tap sits at 0.791 V, below the 0.8 V under which the specification puts PMOS-input pairs, and the comparator and trim benches take their taps from the nominal ladder at the corner (taps 16 and 17, the worst headroom of each type). The NMOS-input slice's offset after trim misses its row at ss_cold by 0.47 mV, and the trim span on 2 to 3 of 10 dies falls below 30 mV at every corner, because the replica preamps spread each die's step by 13 % (PMOS-input) to 20 % (NMOS-input) sigma. The regeneration time constant, a stretch row, is 184 ps at ss_cold against 50 ps, and the code-0 drift and the trim step at ss_cold and ff_hot miss the offset budget's stretch rows. The model rows, the encoder's bench, reset test and flow rows, and the encoder power are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
 
-SINE_CORNERS CI took CI_WALL of wall time on 8 cores and CI_CORE simulation core-minutes (CI_SPLIT), against the house limits of 30 minutes and 150 core-minutes (open item run_budget). A converter record takes RECORD_MIN minutes of one core, its search included; a profile of one cycle and the attempts on its cost are in the design notes.
+The sines at the other corners stay within 1 LSB (2 samples off the ideal quantizer and one code absent at ff_hot, none at ss_cold and ss_hot, SNDR 31.2 dB to 31.8 dB), and the analog power reaches 16.2 mW at ff_hot, where the specification states power at typical only. CI took 82 minutes of wall time on 8 cores and 517 simulation core-minutes (sine 202, trim 119, trim diagnostics 67, ramp 49, th 40, wiring 27, comparator 10, slice 3), against the house limits of 30 minutes and 150 core-minutes, and more than the 62 minutes and 384 core-minutes of the CI run of commit 12aca9d (open item run_budget). A converter record took 49 to 55 minutes of one core with its search on the loaded machine, and the records start only after the th, comparator and trim runs, about 21 minutes in. A profile of one cycle and the attempts on its cost are in the design notes. Commits after ccd29d7 change only the README, the datasheet, the design notes and review, `signoff/pending` and the benches' time limits.
 
 ## Ports
 

@@ -28,7 +28,11 @@ TYPE_UNIT_MV = {"p": 3.6, "n": 4.0}
 # One decision is one clock cycle from the reset phase, CLK rising at 0.1 ns. The drawn PMOS-input
 # slice at ss and 1.71 V sets Q after 2.5 ns, and the SR latch holds it to the next rising edge.
 CYCLE = 4.5e-9
-STEP = 10e-12
+
+# Fixed time step of a decision. 20 ps gave the same production codes as 10 ps on all 31 slices
+# (tt and ss) and the same trim figures at tt; at ss_cold the trim figures moved by at most
+# 0.07 mV, under one step of the search, where 5 ps and 10 ps differ by as much on the range.
+STEP = 20e-12
 
 # A threshold search may widen its window this many times, each time twice as wide.
 WIDENINGS = 5

@@ -3,7 +3,7 @@ CONFIG := signoff/nelta.toml
 BENCHES := th comparator clkgen trim trim_diagnostics startup ladder ramp sine
 PYTHON ?= python3
 
-.PHONY: all setup test rtl core check-core convert signoff late-slice $(addprefix bench-,$(BENCHES))
+.PHONY: all setup test rtl core check-core convert signoff late-slice encoder-reset encoder-flow encoder-png $(addprefix bench-,$(BENCHES))
 
 all: rtl core
 
@@ -68,6 +68,21 @@ build/rtl/encoder_late_slice.vvp: rtl/nelta_encoder.sv benches/encoder_late_slic
 
 late-slice: build/rtl/encoder_late_slice.vvp
 	vvp -n $<
+
+build/rtl/encoder_reset.vvp: rtl/nelta_encoder.sv benches/encoder_reset_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s encoder_reset_tb $^
+
+encoder-reset: build/rtl/encoder_reset.vvp
+	vvp -n $<
+
+# ENCODER FLOW
+encoder-flow:
+	$(PYTHON) scripts/encoder_flow.py
+
+# Generates doc/encoder_layout.png from the routed encoder that encoder-flow leaves in build/flow.
+encoder-png:
+	$(PYTHON_EXE) layout/render.py build/flow/results/sky130hd/nelta_encoder/base/6_final.gds doc/encoder_layout.png --width 600 --no-labels
 
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -30,7 +30,7 @@ TYPE_UNIT_MV = {"p": 3.6, "n": 4.0}
 CYCLE = 4.5e-9
 
 # Fixed time step of a decision. 20 ps gave the same production codes as 10 ps on all 31 slices
-# (tt and ss) and the same trim figures at tt; at ss_cold the trim figures moved by at most
+# (tt, ss, ff) and the same trim figures at tt; at ss_cold the trim figures moved by at most
 # 0.07 mV, under one step of the search, where 5 ps and 10 ps differ by as much on the range.
 STEP = 20e-12
 

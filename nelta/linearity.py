@@ -96,7 +96,9 @@ def code_density(codes, sine):
 
     The sine's amplitude and center at the converter are taken from the counts of codes 0 and
     31, which puts thresholds 1 and 31 where they belong, so the INL is end-point. The sine must
-    reach both end codes, and it must agree with the stated one in amplitude, center and sign."""
+    reach both end codes, and it must agree with the stated one in amplitude, center and sign.
+    The sign is read from the codes' part in phase with the stated sine, so the stated phase
+    must hold within about 0.6 rad at the sampling instants."""
     codes = checked_record(codes, sine)
     amplitude, center = _sine_from_end_codes(codes)
     _check_against_stated(codes, sine, amplitude, center)

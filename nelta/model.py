@@ -87,7 +87,7 @@ def _run(parameters, count, stimulus, files=()):
         run = subprocess.run(["vvp", "-n", str(program), f"+parameters={scratch / 'nelta_model.par'}",
                               f"+output={scratch / 'codes.txt'}", f"+count={count}", *stimulus],
                              capture_output=True, text=True, cwd=scratch)
-        if run.returncode != 0 or "FATAL" in run.stdout or "error" in run.stdout.lower():
+        if run.returncode != 0 or "FATAL" in run.stdout or "ERROR" in run.stdout:
             raise RecordError(f"the model run failed: {(run.stdout + run.stderr).strip()[-300:]}")
         return read_codes(scratch / "codes.txt", count)
 

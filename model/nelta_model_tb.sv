@@ -51,7 +51,9 @@ module nelta_model_tb;
                 $fatal(1, "give +samples=FILE, or +amplitude=V +center=V +cycles=N");
             void'($value$plusargs("phase=%f", phase));
             void'($value$plusargs("substeps=%d", substeps));
-            if (substeps < 1) $fatal(1, "substeps must be at least 1");
+            // Delays round to the 1 ps precision, so a track step of a fraction of a
+            // picosecond would shorten every cycle.
+            if (substeps < 1 || int'(PERIOD * 500.0) % substeps != 0) $fatal(1, "%0d substeps do not divide the track phase into whole picoseconds", substeps);
         end
         output_file = $fopen(output_path, "w");
         if (output_file == 0) $fatal(1, "can't write %s", output_path);

@@ -62,3 +62,17 @@ def test_front_end_gain_offset_and_bandwidth_reach_the_codes():
     # The track phase's 250 ps steps leave the amplitude about 0.3 mV high.
     assert result.amplitude == pytest.approx(0.41 * 0.98 * pole, abs=0.6e-3)
     assert result.center == pytest.approx(0.8 * 0.98 + 0.005, abs=0.5e-3)
+
+
+def test_noise_follows_its_seed():
+    volts = [threshold(10) + 0.1e-3] * 64
+    noisy = replace(IDEAL, noise_mv=0.5, seed=7)
+    first = run_samples(noisy, volts)
+    assert set(first.tolist()) == {9, 10}
+    assert np.array_equal(run_samples(noisy, volts), first)
+    assert not np.array_equal(run_samples(replace(noisy, seed=8), volts), first)
+
+
+def test_track_steps_must_be_whole_picoseconds():
+    with pytest.raises(RecordError):
+        run_sine(IDEAL, Sine(amplitude=0.4, center=0.8, cycles=7, count=64), substeps=3)

@@ -85,7 +85,7 @@ Each entry is a design failure met while building the converter, with its cause 
 - **A record still costs about 35 core-minutes (not fixed).** A profile of six steady-state cycles of the tt sine on the drawn slices (the record deck run for 12.5 ns and 42.5 ns from its operating point, difference of the two `rusage all` reports, outside CI) gives per cycle 164 accepted and 51.5 rejected time points, 825 Newton iterations and 14.1 s, of which device evaluation takes 9.57 s (68 %), factorization 1.90 s, the truncation test 1.07 s and the solve 0.53 s. This note first gave 200 s of subcircuit expansion and 60 s of parsing for every load of the core; a later load of the tt sine's record deck (493,435 lines once expanded) took 14 s of expansion and 5 s of parsing, and its operating point 17 s (`rusage all`, idle machine), and the 31-slice search deck loads in 14 s, so the set-up of a record bench is under a minute. Attempts, each on the same window: the static trim decode replaced in a copy by resistors for the pass devices that are on (an upper bound for any quieter or smaller decode) gave 11.0 s a cycle, 22 % less, so a redrawn decode with the same function, which needs a pass device on each side of each of the 10 finger gates and the complement of its bit, cannot reach the target, and none was drawn; `itl4=20` left every point and iteration count unchanged, so every rejected step comes from the truncation test; `abstol=1e-10` and a 200 ps maximum step changed the iterations by 0.7 % and 1.4 %; ending the record 2.5 ns after its last capture edge (665 ns) saves one cycle and gave the same 128 codes and log figures on the tt sine (`signoff sim`). Only trtol moves the step, and trtol=7 moved sine codes before. Even without the decode, a record would take about 24 core-minutes.
 - **Records at trtol=5 and with gear integration (not taken).** Profiles of the tt sine from its operating point to 12.5 ns (`rusage all`, outside CI) gave 369 accepted and 107 rejected points and 42.5 s of transient at trtol=3, 301 and 83 points and 35.6 s at trtol=5, 507 and 179 points and 58.6 s with gear integration at trtol=3, and 364 and 105 points and 41.0 s with gear at trtol=7. The whole tt sine record at trtol=5 took 2325 s against 2581 s at trtol=3 on the same loaded machine, but it read sample 85 as code 26 where trtol=3 gives 27, with no code error either way, and SNDR 31.58 dB against 31.52 dB (decks taken from a `signoff sim` run, same production codes). The records stay at trtol=3 with bypass. With the set-up measured small and no solver setting left, a record's cost is the cycle's device evaluation, and CI's 128-sample records cannot come near 12 core-minutes without fewer devices in the array.
 - **Decisions at a 20 ps step.** A decision of the 31-slice production search (4.5 ns from its operating point) took 57 s at the 10 ps step and 38 s at 20 ps, and a two-slice decision 1.15 s and 0.8 s. The production codes of all 31 slices at 27 C and 1.8 V were the same at both steps on the tt, ss and ff models. The trim bench's nominal sample gave the same figures at tt (37.4 s against 29.7 s) and at ss_cold moved each offset by at most 0.07 mV, under one step of its search, and the range by 0.06 mV (61.1 s against 40.5 s). At 5 ps the ss_cold sample gave the 10 ps offsets and the 20 ps range, so 10 ps is no closer to converged than 20 ps at that resolution (`signoff sim`, before CI). The searches now take 20 ps steps.
-- **th bench held every step at 5 ps.** `tran 5p 341n` without a maximum step took about 16 minutes a corner. At the default trtol of 7 with steps up to 20 ps, the variable steps around the hold edge moved held values by up to 1.5 mV and SNDR by 3.4 dB, and with steps up to 50 ps the ff_hot SFDR moved by 0.78 dB. A fixed 20 ps step read the bandwidth 111 MHz high, because `linearize` resamples on the tran's own step. The bench now runs at trtol=1 with a 5 ps grid and steps up to 50 ps, which gave SFDR within 0.23 dB (tt) and 0.33 dB (ff_hot) of the fixed 5 ps figures, held errors within 0.12 mV and bandwidths within 8 MHz, in 4.9 and 5.4 minutes, and 8.3 and 9.8 minutes at ss_hot and ss_cold (`signoff sim`). The four corners still take about 28 core-minutes, against 10 planned.
+- **th bench held every step at 5 ps.** `tran 5p 341n` without a maximum step took about 16 minutes a corner. At the default trtol of 7 with steps up to 20 ps, the variable steps around the hold edge moved held values by up to 1.5 mV and SNDR by 3.4 dB, and with steps up to 50 ps the ff_hot SFDR moved by 0.78 dB. A fixed 20 ps step read the bandwidth 111 MHz high, because `linearize` resamples on the tran's own step. The bench now runs at trtol=1 with a 5 ps grid and steps up to 50 ps, which gave SFDR within 0.23 dB (tt) and 0.33 dB (ff_hot) of the fixed 5 ps figures, held errors within 0.12 mV and bandwidths within 8 MHz, in 4.9 and 5.4 minutes, and 8.3 and 9.8 minutes at ss_hot and ss_cold (`signoff sim`). The four corners still take about 28 core-minutes, against 10 planned. At trtol=2 the tt run took 6.3 minutes against 4.9 minutes at trtol=1 on the same machine, with SFDR 55.51 against 55.42 dB (ff_hot 52.64 against 52.57 dB), so trtol=1 stays (`signoff sim`, before CI).
 - **Trim-wiring pattern blind to swapped bits.** Codes +7, -7, +3 and -3 all have bits 1 and 0 set, so a core that swapped TRIM bits 0 and 1 of a slice passed the run, and the ramp could not see it either (a code -1 becomes -2, 3.6 mV). The pattern now puts every code from -7 to +7 on both slice types (`4 -6 -7 7 -4 1 5 -2 6 -5 3 -7 7 -3 2 -2` on slices 1 to 16, `-4 6 -5 5 -2 1 -6 2 -1 4 -3 7 -7 3 2` on 17 to 31), still 62 samples in 335 ns. Tests swap two neighbouring TRIM pins on one slice's instance line of a copy of the core netlist, derive the code each slice then receives, and check its nominal move against the window: the unswapped netlist passes, each neighbouring swap is caught when it is made on every slice of a type, and a swap of bits 0 and 1 is caught on the slices at +1 and -1. With windows of 0.35 to 1.65 moves, a swap of bits 0 and 1 is caught only at codes of magnitude 1, a swap of bits 1 and 2 at magnitudes 2 and 3, and a swap of bits 2 and 3 at +1 to +3 and -4 to -7, so a swap on a single slice that carries +4 to +7 still passes (listed by a test, not mended).
 - **Trim-wiring run failed on slices 3 and 4 with the first graded pattern.** With codes +2 and +1 on slices 3 and 4, both read high at the lower edge of their windows (`signoff sim ... wiring --corner tt`). Their thresholds under the production code -1 lie more than 4.4 mV and 2.1 mV below the ideal ones, while the windows of codes of magnitude 1 and 2 are only 2.4 mV and 4.8 mV wide on either side, and the run does not measure its origin. Codes of magnitude 1 and +2 now sit on slices whose thresholds the ramp and earlier runs keep within those windows, slices 3 and 4 carry -7 and +7, and the PMOS-input slices no longer carry -1, their production code at tt. The run then passed on all 31 slices (`signoff sim`, before CI). The windows at magnitude 1 still rely on those slices sitting within about 2.2 mV of their ideal thresholds, so a ladder or slice change can fail the run with no wiring fault.
 - **Ramp samples inside the guard band.** Samples at 1/8 and 7/8 of the LSB lay 3.1 mV from a threshold, inside the 0.25 LSB guard band, so half the ramp could never count as an error. The ramp is now a stepped source with four samples in each code at 0.26, 0.42, 0.58 and 0.74 of the LSB, each step 100 ps long, 2.3 ns before its sampling edge and flat until 2.7 ns after it, written into `benches/ramp.sp` by `scripts/make_ramp.py`. The record at tt had no sample off the ideal quantizer and no missing code (`signoff sim`, before CI). The fitted aperture reads 0 ps on it, since the source is flat around every sampling instant.

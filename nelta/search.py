@@ -29,10 +29,11 @@ TYPE_UNIT_MV = {"p": 3.6, "n": 4.0}
 # slice at ss and 1.71 V sets Q after 2.5 ns, and the SR latch holds it to the next rising edge.
 CYCLE = 4.5e-9
 
-# Fixed time step of a decision. 20 ps gave the same production codes as 10 ps on all 31 slices
-# (tt, ss, ff) and the same trim figures at tt; at ss_cold the trim figures moved by at most
-# 0.07 mV, under one step of the search, where 5 ps and 10 ps differ by as much on the range.
-STEP = 20e-12
+# Fixed time step of a decision. The production search of the converter's nominal slices takes
+# 20 ps, which gave the same 31 codes as 10 ps on the tt, ss and ff models. Thresholds keep 10 ps:
+# at 20 ps one ff_hot trim sample at code 6 read its offset after trim 0.57 mV high.
+STEP = 10e-12
+PRODUCTION_STEP = 20e-12
 
 # A threshold search may widen its window this many times, each time twice as wide.
 WIDENINGS = 5
@@ -391,6 +392,7 @@ class Searcher:
     phase: Phase = None
     transients: int = 0
     codes: dict = field(default_factory=dict)
+    step: float = STEP
 
     def __post_init__(self):
         # The deck starts at these, so the first phase needs no reset.
@@ -431,7 +433,7 @@ class Searcher:
         if settings:
             session.command(*settings)
         stop = CYCLE + 0.1e-9 if self.stops else CYCLE
-        text = session.command("destroy all", f"tran {STEP:g} {stop:g} 0 {STEP:g}")
+        text = session.command("destroy all", f"tran {self.step:g} {stop:g} 0 {self.step:g}")
         self.transients += 1
         seen = temperatures(text)
         if not seen or any(abs(value - phase.temp) > 0.01 for value in seen):
@@ -516,7 +518,7 @@ def run_search(folder, header, netlist, magnitudes=MAGNITUDES_MV):
     taps = [point[f"tap{k}"] for k in range(1, SLICES + 1)]
     slices = production_slices()
     with open_search(folder, header, netlist, slices, 1.8, point) as session:
-        searcher = Searcher(session, slices, 1.8, point)
+        searcher = Searcher(session, slices, 1.8, point, step=PRODUCTION_STEP)
         searcher.enter(1.8, 27, point, taps)
         searches = searcher.codes_at_taps(magnitudes)
         codes = [searches[piece.name].code for piece in slices]

@@ -40,6 +40,20 @@ Every converter and search run starts from the settled bias of its corner, taken
 
 Codes are found at 27 C and 1.8 V by a binary search on each slice's decision at the tap voltage that the nominal ladder gives it, which ends by keeping the nearer of the two codes that bracket the tap, and no code outside -7 to +7 is applied. They stay fixed at every corner. The trim benches search the PMOS-input slice on tap 16 and the NMOS-input slice on tap 17, the taps with the least headroom for their types, and take both taps from the nominal ladder at 27 C and 1.8 V and at the corner. Every sample ran to its end at every corner. The statistics were computed from the sample logs of each corner.
 
+## Encoder
+
+The encoder is synthesised and routed on sky130_fd_sc_hd by the stock OpenROAD flow (`make encoder-flow`), timed at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate. Its SDC puts the thermometer inputs 2.7 ns late and 0.4 ns early against the clock and leaves D 1.0 ns of the cycle. The port buffers are buf_2 cells and the four-high OR and NOR stacks are kept out of synthesis, since the stock delay cells on the ports and those stacks took the slow corner past its setup limit.
+
+| Figure | Value | Row |
+|---|---|---|
+| Setup slack at 200 MHz, slow and fast corners | 0.109 ns | encoder_setup_slack, at least 0 |
+| Hold slack | 0.263 ns | encoder_hold_slack, at least 0 |
+| Routing DRC and antenna violations | 0 | encoder_violations, 0 |
+| Power at tt_025C_1v80, 200 MHz, default activity | 0.213 mW | power_encoder |
+| Output bits unknown after reset (Icarus) | 0 | encoder_reset, 0 |
+
+Both corners read the flow's one nominal RC extraction, so the setup slack has no allowance for worst-case wiring. The routed block is shown in `encoder_layout.png` (`make encoder-png`). The figures are from the CI of c326e7f.
+
 ## Figures
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Bench |

@@ -84,7 +84,7 @@ Each entry is a design failure met while building the converter, with its cause 
 - **Ramp thresholds 2 mV to 10 mV high on the drawn slices.** The CI ramp of commit 875f063 at tt had 8 samples off the ideal quantizer: every threshold but slice 19's lay at least 3.1 mV high, and slices 7 to 14 more than 9.4 mV high. Three probe runs of the core at tt with the production codes (decks outside the repository) parked the input on the ideal thresholds of the odd slices, and then 0, 4, 8 and 12 mV above those of 14 slices and 2 to 14 mV above those of four more, with H, the taps and the preamp outputs saved at the latch edge. H then sat 1.2 mV (slice 1) to 4.7 mV (mid-scale) below the tap, and the taps themselves 0.4 mV to 2.3 mV above their DC values. The larger part was in the preamps. With H at the tap, the outputs of a PMOS-input preamp still differed by about 15 mV at the latch edge and those of an NMOS-input preamp by about 4 mV, while the latches with their production codes decided at about 7 mV (PMOS-input, code -1), 12 mV (NMOS-input, code -1) and 2.4 mV (NMOS-input, code 0) of output difference, and the preamp gain at the latch edge was 1.43 (PMOS-input) and 2.6 to 2.8 (NMOS-input). Interpolating the preamp outputs to the point where T changed gave thresholds 6.3 mV (slice 1) to 10.1 mV (slice 11) high for the PMOS-input slices and 2.1 mV to 5.5 mV high for the NMOS-input ones. The slice-level search deck, whose held inputs come from 50 ohm on 1 pF, was not probed the same way. The likely cause is that H floats on the sampling capacitor in the core, so the preamps' release kick stays on it while the preamp outputs are still settling; no run has confirmed it. A later latch clock would give the preamps more time, but it adds to cmp_delay, which is 1.31 ns at ss_cold against 1.5 ns, so the ladder takes the error up, as it already did the T/H's gain and offset. Its bottom end segment is gone, the first segment is 0.8 of a unit (w=40 l=1.14) and the top end segment 0.52 (w=80 l=1.91), which moves the taps by -9.3 mV at T1 to -3.0 mV at T31 (ladder bench at tt, tap_error_mv now -4.44 mV to -13.56 mV). The fit leaves -2.8 mV to +3.3 mV on the probed slices, the PMOS-input slices near mid-scale high and NMOS-input slices 16 to 19, which carry code -1, low. The ramp at tt then had no sample off the ideal quantizer and no missing code, and only slice 1 read more than 3.1 mV low (`signoff sim ... ramp --corner tt`, before CI). The systematic offset of the PMOS-input slices in the core itself is not removed. The trim and comparator benches were left holding the old taps 15 and 16 (the trim bench's 0.77264 V and 0.79713 V, the comparator bench's steps about 0.775 V and 0.8 V), 6.3 mV and 6.1 mV above the refitted ones, which agrees with the mean offset before trim at tt moving from +2.3 mV and -1.2 mV to -3.0 mV and -7.1 mV (CI runs of commits 875f063 and 12aca9d, on different mismatch draws), and the comparator's worst delay at ss_cold rose from 1.31 ns to 1.41 ns. Both must take their taps from the nominal ladder (open item). A trim run outside CI with the refitted taps (0.76631 V and 0.79100 V) written into the bench met both offset rows at ff_hot (PMOS-input -4.4/+5.1 mV, NMOS-input -4.1/+3.9 mV at 3 sigma), but at ss_cold sample 37 ended without a value: at code 0, 27 C and 1.8 V the search found no threshold within 102 mV of the tap after a transient that did not converge. The cause was not looked into.
 - **A record still costs about 35 core-minutes (not fixed).** A profile of six steady-state cycles of the tt sine on the drawn slices (the record deck run for 12.5 ns and 42.5 ns from its operating point, difference of the two `rusage all` reports, outside CI) gives per cycle 164 accepted and 51.5 rejected time points, 825 Newton iterations and 14.1 s, of which device evaluation takes 9.57 s (68 %), factorization 1.90 s, the truncation test 1.07 s and the solve 0.53 s. This note first gave 200 s of subcircuit expansion and 60 s of parsing for every load of the core; a later load of the tt sine's record deck (493,435 lines once expanded) took 14 s of expansion and 5 s of parsing, and its operating point 17 s (`rusage all`, idle machine), and the 31-slice search deck loads in 14 s, so the set-up of a record bench is under a minute. Attempts, each on the same window: the static trim decode replaced in a copy by resistors for the pass devices that are on (an upper bound for any quieter or smaller decode) gave 11.0 s a cycle, 22 % less, so a redrawn decode with the same function, which needs a pass device on each side of each of the 10 finger gates and the complement of its bit, cannot reach the target, and none was drawn; `itl4=20` left every point and iteration count unchanged, so every rejected step comes from the truncation test; `abstol=1e-10` and a 200 ps maximum step changed the iterations by 0.7 % and 1.4 %; ending the record 2.5 ns after its last capture edge (665 ns) saves one cycle and gave the same 128 codes and log figures on the tt sine (`signoff sim`). Only trtol moves the step, and trtol=7 moved sine codes before. Even without the decode, a record would take about 24 core-minutes.
 - **Records at trtol=5 and with gear integration (not taken).** Profiles of the tt sine from its operating point to 12.5 ns (`rusage all`, outside CI) gave 369 accepted and 107 rejected points and 42.5 s of transient at trtol=3, 301 and 83 points and 35.6 s at trtol=5, 507 and 179 points and 58.6 s with gear integration at trtol=3, and 364 and 105 points and 41.0 s with gear at trtol=7. The whole tt sine record at trtol=5 took 2325 s against 2581 s at trtol=3 on the same loaded machine, but it read sample 85 as code 26 where trtol=3 gives 27, with no code error either way, and SNDR 31.58 dB against 31.52 dB (decks taken from a `signoff sim` run, same production codes). The records stay at trtol=3 with bypass. With the set-up measured small and no solver setting left, a record's cost is the cycle's device evaluation, and CI's 128-sample records cannot come near 12 core-minutes without fewer devices in the array.
-- **Decisions at a 20 ps step.** A decision of the 31-slice production search (4.5 ns from its operating point) took 57 s at the 10 ps step and 38 s at 20 ps, and a two-slice decision 1.15 s and 0.8 s. The production codes of all 31 slices at 27 C and 1.8 V were the same at both steps on the tt, ss and ff models. The trim bench's nominal sample gave the same figures at tt (37.4 s against 29.7 s) and at ss_cold moved each offset by at most 0.07 mV, under one step of its search, and the range by 0.06 mV (61.1 s against 40.5 s). At 5 ps the ss_cold sample gave the 10 ps offsets and the 20 ps range, so 10 ps is no closer to converged than 20 ps at that resolution (`signoff sim`, before CI). The searches now take 20 ps steps.
+- **Decisions at a 20 ps step (production search only).** A decision of the 31-slice production search (4.5 ns from its operating point) took 57 s at the 10 ps step and 38 s at 20 ps, and a two-slice decision 1.15 s and 0.8 s. The production codes of all 31 nominal slices at 27 C and 1.8 V were the same at both steps on the tt, ss and ff models, so the converter's production search now takes 20 ps steps. The trim benches were tried at 20 ps as well. Their nominal sample gave the same figures at tt and moved by at most 0.07 mV at ss_cold, and six ss_cold samples all ran to their end, but the first CI run with it (commit c326e7f, stopped once its trim runs had ended) read ff_hot sample 11's NMOS-input offset after trim at +6.43 mV. Rerun alone with the same code 6, that sample read +5.86 mV at 10 ps and +6.00 mV at 5 ps, with the offset before trim at -23.31, -23.61 and -23.47 mV. Large codes put most of the latch current through the trim fingers, and 20 ps is then not converged, so the trim benches keep 10 ps (the trim samples had taken 15 s to 23 s at 20 ps on a loaded machine, against 27 s to 48 s in CI at 10 ps). At 5 ps that sample sits just outside 6 mV, so the 10 ps figures of the offset rows carry about 0.15 mV of step error at large codes.
 - **th bench held every step at 5 ps.** `tran 5p 341n` without a maximum step took about 16 minutes a corner. At the default trtol of 7 with steps up to 20 ps, the variable steps around the hold edge moved held values by up to 1.5 mV and SNDR by 3.4 dB, and with steps up to 50 ps the ff_hot SFDR moved by 0.78 dB. A fixed 20 ps step read the bandwidth 111 MHz high, because `linearize` resamples on the tran's own step. The bench now runs at trtol=1 with a 5 ps grid and steps up to 50 ps, which gave SFDR within 0.23 dB (tt) and 0.33 dB (ff_hot) of the fixed 5 ps figures, held errors within 0.12 mV and bandwidths within 8 MHz, in 4.9 and 5.4 minutes, and 8.3 and 9.8 minutes at ss_hot and ss_cold (`signoff sim`). The four corners still take about 28 core-minutes, against 10 planned. At trtol=2 the tt run took 6.3 minutes against 4.9 minutes at trtol=1 on the same machine, with SFDR 55.51 against 55.42 dB (ff_hot 52.64 against 52.57 dB), so trtol=1 stays (`signoff sim`, before CI).
 - **Trim-wiring pattern blind to swapped bits.** Codes +7, -7, +3 and -3 all have bits 1 and 0 set, so a core that swapped TRIM bits 0 and 1 of a slice passed the run, and the ramp could not see it either (a code -1 becomes -2, 3.6 mV). The pattern now puts every code from -7 to +7 on both slice types (`4 -6 -7 7 -4 1 5 -2 6 -5 3 -7 7 -3 2 -2` on slices 1 to 16, `-4 6 -5 5 -2 1 -6 2 -1 4 -3 7 -7 3 2` on 17 to 31), still 62 samples in 335 ns. Tests swap two neighbouring TRIM pins on one slice's instance line of a copy of the core netlist, derive the code each slice then receives, and check its nominal move against the window: the unswapped netlist passes, each neighbouring swap is caught when it is made on every slice of a type, and a swap of bits 0 and 1 is caught on the slices at +1 and -1. With windows of 0.35 to 1.65 moves, a swap of bits 0 and 1 is caught only at codes of magnitude 1, a swap of bits 1 and 2 at magnitudes 2 and 3, and a swap of bits 2 and 3 at +1 to +3 and -4 to -7, so a swap on a single slice that carries +4 to +7 still passes (listed by a test, not mended).
 - **Trim-wiring run failed on slices 3 and 4 with the first graded pattern.** With codes +2 and +1 on slices 3 and 4, both read high at the lower edge of their windows (`signoff sim ... wiring --corner tt`). Their thresholds under the production code -1 lie more than 4.4 mV and 2.1 mV below the ideal ones, while the windows of codes of magnitude 1 and 2 are only 2.4 mV and 4.8 mV wide on either side, and the run does not measure its origin. Codes of magnitude 1 and +2 now sit on slices whose thresholds the ramp and earlier runs keep within those windows, slices 3 and 4 carry -7 and +7, and the PMOS-input slices no longer carry -1, their production code at tt. The run then passed on all 31 slices (`signoff sim`, before CI). The windows at magnitude 1 still rely on those slices sitting within about 2.2 mV of their ideal thresholds, so a ladder or slice change can fail the run with no wiring fault.

@@ -40,8 +40,9 @@ First review
      - serious
      - The latch-clock delay is an RC from the preamp's own resistor and capacitor type; the
        encoder's inputs are constrained 2.7 ns late; Gray to binary is a balanced XOR tree.
-     - clkgen bench phase table at four corners; row cmp_delay. The encoder's timing rows wait
-       for the flow (pending).
+     - clkgen bench phase table at four corners; row cmp_delay; rows encoder_setup_slack and
+       encoder_hold_slack from the stock flow with that SDC (0.109 ns and 0.263 ns, CI run of
+       commit d770ed2).
    * - At track resume the bootstrapped gate rises to about 3.09 V while H still holds
        0.4 V, beyond a thin-oxide device's rating.
      - serious
@@ -305,8 +306,9 @@ was run again on a clean clone on another machine of the same kind.
      - serious
      - A cheaper converter cycle and trim sample, trim diagnostics on fewer samples, a
        measured th step, longest runs first.
-     - CI prints its core-minutes and wall time; ``signoff/pending`` (run_budget) holds
-       what is not met.
+     - CI prints its core-minutes and wall time (56 minutes and 344 core-minutes in the CI run
+       of commit d770ed2); ``signoff/pending`` holds what is not met (run_budget) and that
+       signoff queues the records after the trim runs (run_order).
    * - The layout script is close to a small placer and router, and 15 fF to 23 fF of wiring
        on each latch node doubles the regeneration time constant.
      - minor

@@ -1,18 +1,18 @@
 # NELTA datasheet
 
-NELTA is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 with per-comparator offset trim. The input is single-ended from 0.4 V to 1.2 V (1 LSB = 25 mV), the supply is 1.71 V to 1.89 V and the junction temperature -40 C to 85 C. Both comparator slices are drawn, and every figure below comes from their extraction unless it says otherwise. Each figure names its run. "CI of ccd29d7" is `signoff run signoff/nelta.toml` as `.ci/run` runs it on a clean clone of that commit with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and ff_hot (ff, 1.89 V, 85 C). The trim figures are from its 40 sample logs of the trim bench and 10 of the trim diagnostics bench at each corner.
+NELTA is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 with per-comparator offset trim. The input is single-ended from 0.4 V to 1.2 V (1 LSB = 25 mV), the supply is 1.71 V to 1.89 V and the junction temperature -40 C to 85 C. Both comparator slices are drawn, and every figure below comes from their extraction unless it says otherwise. Each figure names its run. "CI of d770ed2" is `signoff run signoff/nelta.toml` as `.ci/run` runs it on a clean clone of that commit with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and ff_hot (ff, 1.89 V, 85 C). The trim figures are from its 40 sample logs of the trim bench and 10 of the trim diagnostics bench at each corner.
 
 ## Operation
 
-CLK samples the input on its rising edge. In the clkgen bench of the CI of ccd29d7 (loaded with the drawn slices' phase rails), PHI_B falls 0.126 ns after the CLK crossing at tt (0.121 ns to 0.160 ns over the corners) and PHI_T 0.162 ns after it. The bottom plate is grounded again when PHI_B returns high, at 0.55 ns at tt. Only then are the preamps released, the PMOS-input ones at 0.77 ns and the NMOS-input ones at 0.84 ns at tt. The latch clocks follow at 1.13 ns (PMOS-input slices) and 1.15 ns (NMOS-input slices) at tt, which leaves the preamps 0.36 ns and 0.31 ns to settle (0.23 ns and 0.18 ns at ss_cold, 0.45 ns and 0.38 ns at ss_hot). The SR latches hold the thermometer code until the next decision. The encoder registers the Gray code on the next rising CLK edge, so D[4:0] carries a sample one cycle after it was taken.
+CLK samples the input on its rising edge. In the clkgen bench of the CI of d770ed2 (loaded with the drawn slices' phase rails), PHI_B falls 0.126 ns after the CLK crossing at tt (0.121 ns to 0.160 ns over the corners) and PHI_T 0.162 ns after it. The bottom plate is grounded again when PHI_B returns high, at 0.55 ns at tt. Only then are the preamps released, the PMOS-input ones at 0.77 ns and the NMOS-input ones at 0.84 ns at tt. The latch clocks follow at 1.13 ns (PMOS-input slices) and 1.15 ns (NMOS-input slices) at tt, which leaves the preamps 0.36 ns and 0.31 ns to settle (0.23 ns and 0.18 ns at ss_cold, 0.45 ns and 0.38 ns at ss_hot). The SR latches hold the thermometer code until the next decision. The encoder registers the Gray code on the next rising CLK edge, so D[4:0] carries a sample one cycle after it was taken.
 
 Slices 1 to 16 have PMOS-input preamps and slices 17 to 31 NMOS-input ones, so every tap below 0.8 V has a PMOS-input pair. With H swept 90 mV either side of the tap, which covers the trim range and 3 sigma of offset before trim, the preamp tail current falls by at most 0.86 % on the PMOS-input slice at tap 16 and 2.49 % on the NMOS-input slice at tap 17, both at ss_cold (comparator bench, rows cmp_tail_fall_p and cmp_tail_fall_n, at most 5 %).
 
-The ladder is 32 segments of 25 ohm, the first one 0.8 of a segment long, with a short end segment at VREFP, and draws about 1 mA from the references. The first and the end segment set the string's span and offset so that each tap sits where the converter's slices, at their production codes, decide for an input at the ideal threshold at tt. The taps sit 4.4 mV (T1) to 13.6 mV (T31) below the ideal thresholds (ladder bench, CI of ccd29d7). This takes up the held value's error at the latch edge and an offset that the PMOS-input slices show in the core, whose cause is still open (design notes).
+The ladder is 32 segments of 25 ohm, the first one 0.8 of a segment long, with a short end segment at VREFP, and draws about 1 mA from the references. The first and the end segment set the string's span and offset so that each tap sits where the converter's slices, at their production codes, decide for an input at the ideal threshold at tt. The taps sit 4.4 mV (T1) to 13.6 mV (T31) below the ideal thresholds (ladder bench, CI of d770ed2). This takes up the held value's error at the latch edge and an offset that the PMOS-input slices show in the core, whose cause is still open (design notes).
 
 ## Bias and start-up
 
-Two constant-gm loops set VBN and VBP. From the zero-current state the bias current reaches 98 % of its settled value in the times below, and 2 us after a 1 us supply ramp it is within 1 % of its operating-point value at every corner (startup bench, CI of ccd29d7). A step of a tenth of the unit current into either loop moves its output current by 4 % to 11 % over the corners with no overshoot (row bias_ringing, at most 0.1, reads below 3e-7).
+Two constant-gm loops set VBN and VBP. From the zero-current state the bias current reaches 98 % of its settled value in the times below, and 2 us after a 1 us supply ramp it is within 1 % of its operating-point value at every corner (startup bench, CI of d770ed2). A step of a tenth of the unit current into either loop moves its output current by 4 % to 11 % over the corners with no overshoot (row bias_ringing, at most 0.1, reads below 3e-7).
 
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ The encoder is synthesised and routed on sky130_fd_sc_hd by the stock OpenROAD f
 | Power at tt_025C_1v80, 200 MHz, default activity | 0.213 mW | power_encoder |
 | Output bits unknown after reset (Icarus) | 0 | encoder_reset, 0 |
 
-Both corners read the flow's one nominal RC extraction, so the setup slack has no allowance for worst-case wiring. The routed block is shown in `encoder_layout.png` (`make encoder-png`). The figures are from the CI of c326e7f.
+Both corners read the flow's one nominal RC extraction, so the setup slack has no allowance for worst-case wiring. The routed block is shown in `encoder_layout.png` (`make encoder-png`). The figures are from the CI of d770ed2.
 
 ## Figures
 
@@ -71,7 +71,7 @@ Both corners read the flow's one nominal RC extraction, so the setup slack has n
 | 128-sample sine: SNDR, dB / fitted aperture, ps | 31.5 / 66 | 31.8 / 72 | 31.7 / 72 | 31.2 / 45 | sine |
 | Analog power with the ladder, sine record, mW | 12.4 | 9.5 | 11.0 | 16.2 | sine |
 
-The th, comparator, clkgen, startup, ladder, trim and sine figures are from the CI of ccd29d7, whose 128-sample stepped ramp at tt matched the ideal quantizer at every sample with no code missing. The th bench now takes steps up to 50 ps at trtol=1, which moved SFDR by less than 0.35 dB against fixed 5 ps steps on the netlist before slice 16 became a PMOS-input slice, and loads H with the slices' own front ends, taken from the slice netlists, and with 0.43 pF of wiring for the held line and the drawn slices. The slice figures are from the same CI run's `signoff/nelta_slice.toml`, which signed off both slices (DRC, LVS, extraction and its delay row).
+The th, comparator, clkgen, startup, ladder, trim and sine figures are from the CI of d770ed2, whose 128-sample stepped ramp at tt matched the ideal quantizer at every sample with no code missing. The th bench now takes steps up to 50 ps at trtol=1, which moved SFDR by less than 0.35 dB against fixed 5 ps steps on the netlist before slice 16 became a PMOS-input slice, and loads H with the slices' own front ends, taken from the slice netlists, and with 0.43 pF of wiring for the held line and the drawn slices. The slice figures are from the same CI run's `signoff/nelta_slice.toml`, which signed off both slices (DRC, LVS, extraction and its delay row).
 
 ## Layout
 

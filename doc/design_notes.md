@@ -91,6 +91,10 @@ Each entry is a design failure met while building the converter, with its cause 
 - **Ramp samples inside the guard band.** Samples at 1/8 and 7/8 of the LSB lay 3.1 mV from a threshold, inside the 0.25 LSB guard band, so half the ramp could never count as an error. The ramp is now a stepped source with four samples in each code at 0.26, 0.42, 0.58 and 0.74 of the LSB, each step 100 ps long, 2.3 ns before its sampling edge and flat until 2.7 ns after it, written into `benches/ramp.sp` by `scripts/make_ramp.py`. The record at tt had no sample off the ideal quantizer and no missing code (`signoff sim`, before CI). The fitted aperture reads 0 ps on it, since the source is flat around every sampling instant.
 - **Floating held input is not why the PMOS-input slices decide high in the core.** One PMOS-input slice (11, code -1) and one NMOS-input slice (24, code 0) were bisected at tt with one-cycle decisions to 0.06 mV, with H driven from 50 ohm on 1 pF as in the search deck, with H sampled by a bench switch onto a 0.8 pF MIM capacitor and left floating with the other 30 front ends and 411 fF of wiring, and with the real T/H (decks outside the repository). Floating against driven moved the PMOS-input threshold by -0.12 mV and the NMOS-input one by -0.76 mV to -0.82 mV, far from the 6 mV to 10 mV that the core shows, so the cause is refuted and the production search and the trim bench keep their driven held inputs. The real T/H showed that H dips by about 85 mV at 0.32 ns, while the bottom plate floats, and is still 6.2 mV (PMOS-input group) and 2.1 mV (NMOS-input group) short of its value at the latch edge when the preamps are released, but referred to H at the latch edge this adds only about 1.4 mV and 0.7 mV. The load on PHI_B and PHI_T alone moved the release by 0.16 ns and the driven PMOS-input threshold by 1.2 mV (the search deck loads them with 100 fF, the core with the T/H). The cause of the 6 mV to 10 mV stays open, and the next step is to bisect thresholds in the core itself.
 
+## Encoder
+
+- **Setup missed by 0.94 ns in the stock flow.** With the flow's defaults, `buffer_ports` put a clkdlybuf4s15 delay cell (about 0.4 ns) on every port, and synthesis used four-high OR and NOR cells (or4, o41a), which took 0.6 ns to 1.1 ns at ss_100C_1v60, where the thermometer lines leave about 2 ns to the register. The port buffers are now buf_2 (`BUFFER_PORTS_ARGS`), and those cells are on the flow's don't-use list. Setup slack is then 0.109 ns and hold slack 0.263 ns at 200 MHz (flow bench, CI of d770ed2). Both corners read the flow's single nominal RC extraction, so the setup slack carries no allowance for worst-case wiring (listed as encoder_rc).
+
 ## Crossed corners
 
 Each block's shortest bench was run once outside CI at four crossings that the specification's ranges allow: ss at 1.71 V and -40 C with low resistance and capacitance, ff at 1.89 V and 85 C with high resistance and capacitance (a configuration outside the repository that adds these two corners to `signoff/nelta.toml`), ss at 1.89 V and -40 C and ff at 1.71 V and 85 C (`signoff sim --at vdd=...` on ss_cold and ff_hot), all with `--samples 0`. The th, startup and ladder figures are from the netlists of this release before the layout; the clkgen figures are from its bench before the phase loads of the drawn slices were added and its last stages widened. The comparator and trim figures are from the drawn slices of commit 875f063, nominal devices.

@@ -3,7 +3,7 @@ CONFIG := signoff/nelta.toml
 BENCHES := th comparator clkgen trim trim_diagnostics startup ladder ramp sine
 PYTHON ?= python3
 
-.PHONY: all setup test rtl core check-core convert signoff late-slice encoder-reset encoder-flow encoder-png $(addprefix bench-,$(BENCHES))
+.PHONY: all setup test rtl core check-core convert signoff late-slice encoder-reset encoder-bubble encoder-checks encoder-flow encoder-png $(addprefix bench-,$(BENCHES))
 
 all: rtl core
 
@@ -75,6 +75,15 @@ build/rtl/encoder_reset.vvp: rtl/nelta_encoder.sv benches/encoder_reset_tb.sv
 
 encoder-reset: build/rtl/encoder_reset.vvp
 	vvp -n $<
+
+build/rtl/encoder_bubble.vvp: rtl/nelta_encoder.sv model/nelta_model.sv benches/encoder_bubble_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s encoder_bubble_tb $^
+
+encoder-bubble: build/rtl/encoder_bubble.vvp benches/encoder_bubble.par
+	vvp -n $< +parameters=benches/encoder_bubble.par
+
+encoder-checks: encoder-reset encoder-bubble
 
 # ENCODER FLOW
 encoder-flow:

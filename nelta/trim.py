@@ -21,7 +21,7 @@ LOADS = Loads(absent_p=15, absent_n=14, q="5f")
 
 FINE = 0.1e-3    # offset after trim and the nominal spans
 COARSE = 0.2e-3  # code-0 offsets and the production code's threshold at 27 C
-SPAN = 0.4e-3    # the thresholds at +7 and -7 that set a die's step and spans
+SPAN = 0.4e-3    # the thresholds at +7 and -7 that set a die's step and spans, and the transfer
 
 # Window allowances: the corner's drift of the code-0 threshold, and the share of a code's move by
 # which a die's step can differ from the nominal one (the replica spreads it by 12 % to 14 % sigma).
@@ -98,10 +98,11 @@ def trim_run(searcher, low, corner, vdd, temp, nominal):
     # RANGE, NOMINAL DIE
     if nominal:
         spans = []
+        moved = {0: before}
         for code in (7, -7):
             windows = {piece.name: (before[piece.name] + nominal_shift(piece, code), 2e-3 + 0.15 * abs(nominal_shift(piece, code)))
                        for piece in SLICES}
-            found = thresholds(searcher, {piece.name: code for piece in SLICES}, windows, FINE)
+            found = moved[code] = thresholds(searcher, {piece.name: code for piece in SLICES}, windows, FINE)
             for piece in SLICES:
                 # signed, so a trim sign that moves the wrong way reads as a negative span
                 span = (found[piece.name] - before[piece.name]) * math.copysign(1e3, code)
@@ -109,6 +110,17 @@ def trim_run(searcher, low, corner, vdd, temp, nominal):
                 print(f"span of slice {piece.name} at code {code:+d}: {span:.2f} mV")
                 spans.append(span)
         figures["range_mv"] = min(spans)
+
+        # TRANSFER, NOMINAL DIE
+        # Printed without an equals sign, so these lines stay out of the figures.
+        for code in range(-6, 7):
+            if code:
+                windows = {piece.name: (before[piece.name] + nominal_shift(piece, code), 2e-3 + 0.15 * abs(nominal_shift(piece, code)))
+                           for piece in SLICES}
+                moved[code] = thresholds(searcher, {piece.name: code for piece in SLICES}, windows, SPAN)
+        for piece in SLICES:
+            for code in range(-7, 8):
+                print(f"transfer {piece.kind} {code:+d}: {(moved[code][piece.name] - before[piece.name]) * 1e3:.2f} mV")
     return figures
 
 

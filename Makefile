@@ -9,7 +9,7 @@ all: rtl core
 
 # SET-UP
 setup:
-	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+	$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest matplotlib
 
 # LOGIC
 rtl: build/rtl/nelta_encoder.vvp
@@ -60,6 +60,15 @@ wiring: setup rtl layout
 # SIGN-OFF
 signoff: setup rtl layout
 	signoff run $(CONFIG)
+
+# DATASHEET PLOTS
+# From a finished sign-off's run folders, e.g. make plots OUT=build/signoff/nelta PNG=doc
+OUT ?= build/signoff/nelta
+PNG ?= build/plots
+.PHONY: plots
+
+plots: setup
+	$(PYTHON) scripts/datasheet_plots.py $(OUT) $(PNG)
 
 # ENCODER CHECKS
 build/rtl/encoder_late_slice.vvp: rtl/nelta_encoder.sv benches/encoder_late_slice_tb.sv

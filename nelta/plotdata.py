@@ -241,3 +241,16 @@ def symmetric_bound(rows, names):
     if len(values) != 1:
         raise RecordError(f"the limits of {', '.join(names)} are not one symmetric pair")
     return values.pop()
+
+
+def check_runs(rows):
+    """The runs read here against the rows of the limits, so a change of their samples or corners stops the plots."""
+    expected = {"offset_after_p": TRIM_SAMPLES, "offset_after_n": TRIM_SAMPLES, "offset_before_p": TRIM_SAMPLES,
+                "offset_before_n": TRIM_SAMPLES, "dnl": LINEARITY_SAMPLES, "inl": LINEARITY_SAMPLES, "sndr": LINEARITY_SAMPLES}
+    for name, samples in expected.items():
+        row = rows.get(name)
+        if row is None:
+            raise RecordError(f"the limits have no row {name}")
+        if row.get("samples") != samples or tuple(row.get("corners", ())) != CORNERS:
+            raise RecordError(f"row {name} asks for {row.get('samples')} samples at {row.get('corners')}, "
+                              f"where the plots read {samples} at {list(CORNERS)}")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from nelta import RecordError, trim
-from nelta.plotdata import (CORNERS, TRIM_CODES, bound, figure, limits, linearity_file, linearity_runs, spectrum_dbfs,
+from nelta.plotdata import (CORNERS, TRIM_CODES, bound, check_runs, figure, limits, linearity_file, linearity_runs, spectrum_dbfs,
                             symmetric_bound, transfer, trim_offsets, trim_transfer)
 from nelta.search import CodeSearch, run_parallel
 
@@ -147,6 +147,14 @@ def test_limits_of_the_plots():
     rows["offset_after_n"] = dict(rows["offset_after_n"], min=-5)
     with pytest.raises(RecordError):
         symmetric_bound(rows, ["offset_after_p", "offset_after_n"])
+
+
+def test_the_runs_read_are_those_the_limits_ask_for():
+    rows = limits(LIMITS)
+    check_runs(rows)
+    rows["dnl"] = dict(rows["dnl"], samples=10)
+    with pytest.raises(RecordError, match="dnl"):
+        check_runs(rows)
 
 
 # TRIM BENCH LINES

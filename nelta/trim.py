@@ -35,6 +35,11 @@ MINUS_RATIO = {"p": 0.9, "n": 0.985}
 ASYMMETRY = 0.2
 SPAN_DRIFT = 0.15
 
+# Half-width of the transfer windows, about the nominal move scaled to the span at +7 or -7: four
+# decisions at SPAN. A code's move strayed from that scaling by up to 1.7 mV on the nominal drawn
+# slices (NMOS-input, code -3, ss_cold).
+TRANSFER_WINDOW = 3.2e-3
+
 
 def nominal_shift(piece, code):
     return math.copysign(UNITS[abs(code)] * TYPE_UNIT_MV[piece.kind], code) * 1e-3
@@ -115,8 +120,11 @@ def trim_run(searcher, low, corner, vdd, temp, nominal):
         # Printed without an equals sign, so these lines stay out of the figures.
         for code in range(-6, 7):
             if code:
-                windows = {piece.name: (before[piece.name] + nominal_shift(piece, code), 2e-3 + 0.15 * abs(nominal_shift(piece, code)))
-                           for piece in SLICES}
+                end = 7 if code > 0 else -7
+                windows = {}
+                for piece in SLICES:
+                    scale = (moved[end][piece.name] - before[piece.name]) / nominal_shift(piece, end)
+                    windows[piece.name] = (before[piece.name] + scale * nominal_shift(piece, code), TRANSFER_WINDOW)
                 moved[code] = thresholds(searcher, {piece.name: code for piece in SLICES}, windows, SPAN)
         for piece in SLICES:
             for code in range(-7, 8):

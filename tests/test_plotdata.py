@@ -1,4 +1,5 @@
 import json
+import math
 import shutil
 from pathlib import Path
 
@@ -160,8 +161,8 @@ def test_the_runs_read_are_those_the_limits_ask_for():
 # TRIM BENCH LINES
 
 class Die:
-    """A searcher stand-in whose slices move by their nominal step times `scale`, and which checks that every
-    window holds the threshold."""
+    """A searcher stand-in whose slices move by their nominal step times `scale`, off by up to 1.7 mV between the
+    end codes, and which checks that every window holds the threshold."""
 
     def __init__(self, scale):
         self.scale = scale
@@ -175,7 +176,11 @@ class Die:
         self.taps = taps
 
     def threshold(self, piece, code):
-        return self.taps[piece.tap - 1] + 2e-3 + self.scale * trim.nominal_shift(piece, code)
+        return self.taps[piece.tap - 1] + 2e-3 + self.scale * trim.nominal_shift(piece, code) + self.stray(code)
+
+    @staticmethod
+    def stray(code):
+        return 1.7e-3 * math.sin(code) if abs(code) < 7 else 0.0
 
     def codes_at_taps(self):
         searches = {}
@@ -201,6 +206,6 @@ def test_the_trim_bench_prints_a_transfer_that_reads_back(capsys, scale):
     figures = trim.trim_run(die, point, point, 1.8, 27, nominal=True)
     moves = transfer(capsys.readouterr().out)
     for piece in trim.SLICES:
-        expected = [scale * trim.nominal_shift(piece, code) * 1e3 for code in TRIM_CODES]
+        expected = [(scale * trim.nominal_shift(piece, code) + Die.stray(code)) * 1e3 for code in TRIM_CODES]
         assert moves[piece.kind] == pytest.approx(expected, abs=0.006)
     assert figures["range_mv"] == pytest.approx(scale * 11.5 * 3.6, abs=0.01)

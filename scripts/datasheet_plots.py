@@ -107,7 +107,7 @@ def transfer_plot(moves, folder, source):
     for axes, kind in zip(panels, KINDS):
         for corner in CORNERS:
             axes.plot(TRIM_CODES, moves[corner][kind], marker=".", linewidth=0.8, color=CORNER_COLORS[corner], label=corner)
-        axes.set_title(KIND_NAMES[kind], fontsize=9)
+        axes.set_title(f"{KIND_NAMES[kind]}, nominal die", fontsize=9)
         axes.set_xlabel("trim code")
         axes.set_xticks(TRIM_CODES[::2])
         axes.grid(alpha=0.3)

@@ -6,10 +6,11 @@ import sys
 from pathlib import Path
 
 from . import LEVELS, RecordError, ngspice
-from .bias import BIAS_NODES, bias_errors, settled_bias
+from .bias import BIAS_NODES, TOLERANCE, bias_errors, settled_bias
 from .converter_post import measure
 from .records import read_wrdata
 from .search import run_search
+from .spectrum import sndr_db
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -77,13 +78,37 @@ def check_start(text, settled):
     return seen
 
 
+def model_agreement(folder, header, netlist, codes, volts, cycles, transistor_sndr):
+    """The model on the record's own samples, with the production codes' thresholds and the T/H and
+    comparator parameters measured at the corner, against the transistors' SNDR."""
+    from .die import model_parameters, trim_and_measure
+    from .model import run_samples
+    from .params import measure as characterize
+
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    _, thresholds, taps, _ = trim_and_measure(folder, header, netlist, vdd, temp, TOLERANCE, codes=codes)
+    print("nominal thresholds at the corner minus the taps (mV): "
+          + " ".join(f"{(value - tap) * 1e3:.2f}" for value, tap in zip(thresholds, taps)))
+    measured = characterize(folder, header, netlist, vdd, temp)
+    parameters = model_parameters(thresholds, measured, seed=1)
+    model_codes = run_samples(parameters, volts)
+    (folder / "model_codes.txt").write_text("".join(f"{code}\n" for code in model_codes))
+    print("model codes: " + " ".join(str(code) for code in model_codes))
+    model_sndr = sndr_db(model_codes, cycles)
+    return {"model_sndr_db": model_sndr, "sndr_delta_db": abs(model_sndr - transistor_sndr)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nelta.convert")
     parser.add_argument("deck", help="converter bench deck that includes converter.inc")
     parser.add_argument("--skip", type=int, default=4, help="rising clock edges before the first sample")
     parser.add_argument("--count", type=int, default=128)
     parser.add_argument("--cycles", type=int, help="input cycles in the record, for SNDR")
+    parser.add_argument("--model", action="store_true", help="also run the model on the record's samples, with the "
+                        "nominal slices' thresholds and the T/H and comparator parameters measured at the corner")
     options = parser.parse_args(argv)
+    if options.model and options.cycles is None:
+        parser.error("--model compares SNDR, so it needs --cycles")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
@@ -99,6 +124,8 @@ def main(argv=None):
         power = ngspice.printed(text, "analog_power_mw")
         time, (source, clock, *lines) = read_wrdata(folder / "converter.txt", 1 + LEVELS)
         figures, output, volts = measure(time, source, clock, lines, options.skip, options.count, options.cycles)
+        if options.model:
+            figures.update(model_agreement(folder, header, netlist, codes, volts, options.cycles, figures["sndr_db"]))
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -37,10 +37,11 @@ class ModelParameters:
     def text(self):
         if len(self.offsets_mv) != SLICES:
             raise ValueError(f"{len(self.offsets_mv)} slice offsets, not {SLICES}")
-        lines = [f"bandwidth_ghz {self.bandwidth_ghz!r}", f"held_gain_error {self.held_gain_error!r}",
-                 f"held_offset_mv {self.held_offset_mv!r}", f"noise_mv {self.noise_mv!r}",
-                 f"tau_ps {self.tau_ps!r}", f"swing_v {self.swing_v!r}",
-                 f"latch_delay_ns {self.latch_delay_ns!r}", f"seed {int(self.seed)}"]
+        # float() first, since a NumPy scalar's repr is not a number
+        lines = [f"bandwidth_ghz {float(self.bandwidth_ghz)!r}", f"held_gain_error {float(self.held_gain_error)!r}",
+                 f"held_offset_mv {float(self.held_offset_mv)!r}", f"noise_mv {float(self.noise_mv)!r}",
+                 f"tau_ps {float(self.tau_ps)!r}", f"swing_v {float(self.swing_v)!r}",
+                 f"latch_delay_ns {float(self.latch_delay_ns)!r}", f"seed {int(self.seed)}"]
         lines += [f"offset_mv {slice} {float(offset)!r}" for slice, offset in enumerate(self.offsets_mv, start=1)]
         return "\n".join(lines) + "\n"
 

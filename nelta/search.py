@@ -28,6 +28,10 @@ TYPE_UNIT_MV = {"p": 3.6, "n": 4.0}
 # One decision is one clock cycle from the reset phase, CLK rising at 0.1 ns. The drawn PMOS-input
 # slice at ss and 1.71 V sets Q after 2.5 ns, and the SR latch holds it to the next rising edge.
 CYCLE = 4.5e-9
+PERIOD = 5e-9
+
+# A clocked transient stops after this many clock cycles at most.
+CLOCKED_CYCLES = 32
 
 # Fixed time step of a decision. The production search of the converter's nominal slices takes
 # 20 ps, which gave the same 31 codes as 10 ps on the tt, ss and ff models. Thresholds keep 10 ps:
@@ -239,8 +243,11 @@ class Loads:
                 "phi_l": self.wire + 10e-15 * p + 42e-15 * n, "phi_lb": self.wire + 43.9e-15 * p + 10e-15 * n}
 
 
-def search_deck(header, netlist, slices, vdd, bias, loads=Loads(), title="NELTA comparator slice search"):
-    """The slices with bias, trim reference, clock generator and ladder, set up for `vdd` and the settled `bias`."""
+def search_deck(header, netlist, slices, vdd, bias, loads=Loads(), title="NELTA comparator slice search", hold_q=True):
+    """The slices with bias, trim reference, clock generator and ladder, set up for `vdd` and the settled `bias`.
+
+    With `hold_q`, every Q starts low. Decks that stop on decisions need it, and for 31 slices it takes
+    the operating point of a transient from about 6 s to 40 s (mismatch sample at tt)."""
     ladder_taps = sorted({7, 8, 23, 24, *(piece.tap for piece in slices)})
     taps = " ".join(f"tap{k}" for k in range(1, SLICES + 1))
     lines = [
@@ -294,10 +301,11 @@ def search_deck(header, netlist, slices, vdd, bias, loads=Loads(), title="NELTA 
         "",
         "* OPERATING POINT",
         "* The bias starts from its settled values, since at ss_cold the PMOS loop can otherwise land in its",
-        "* low-current state and take hundreds of ns to start. Each Q is held low, so a decision shows as Q rising.",
+        "* low-current state and take hundreds of ns to start.",
         ".nodeset " + " ".join(f"v({node})={{set_{node}}}" for node in BIAS_NODES),
         ".nodeset v(phi_b)={vdd} v(phi_t)={vdd} v(phi_r)={vdd} v(phi_lb)={vdd} v(phi_l)=0 v(phi_rb)=0",
-        *(f".ic v(q_{piece.name})=0 v(x{piece.name}.qb)={{vdd}}" for piece in slices),
+        *(["* Each Q is held low, so a decision shows as Q rising."] if hold_q else []),
+        *(f".ic v(q_{piece.name})=0 v(x{piece.name}.qb)={{vdd}}" for piece in slices if hold_q),
         "* Newton from the nodesets alone never converged, so the operating point goes straight to gmin stepping.",
         ".options klu noopiter",
         "",
@@ -417,8 +425,8 @@ class Searcher:
         self.phase = Phase(vdd, temp, bias, taps)
         self.codes = {}
 
-    def decide(self, held, codes):
-        phase, session = self.phase, self.session
+    def settings(self, held, codes):
+        """The alter commands that apply the codes and held inputs which changed."""
         settings = []
         for piece in self.slices:
             name = piece.name
@@ -426,10 +434,15 @@ class Searcher:
             if self.codes.get(name) != code:
                 magnitude = abs(code)
                 bits = {3: code > 0, 2: magnitude >> 2 & 1, 1: magnitude >> 1 & 1, 0: magnitude & 1}
-                settings += [f"alter vb_{name}_{bit} dc = {phase.vdd * bool(value)}" for bit, value in bits.items()]
+                settings += [f"alter vb_{name}_{bit} dc = {self.phase.vdd * bool(value)}" for bit, value in bits.items()]
                 self.codes[name] = code
             if held.get(name) is not None:
                 settings.append(f"alter vh_{name} dc = {held[name]:.7f}")
+        return settings
+
+    def decide(self, held, codes):
+        phase, session = self.phase, self.session
+        settings = self.settings(held, codes)
         if settings:
             session.command(*settings)
         stop = CYCLE + 0.1e-9 if self.stops else CYCLE
@@ -439,22 +452,27 @@ class Searcher:
         if not seen or any(abs(value - phase.temp) > 0.01 for value in seen):
             raise RecordError(f"a decision ran at {seen} C, not {phase.temp:g} C")
         ended = how_it_ended(text)
+        return self.read(CYCLE, ended != "decision")
+
+    def read(self, stop, complete):
+        """The decisions at the last point of the transient, which must have reached `stop` when `complete`."""
+        phase, session = self.phase, self.session
         session.command("let last = length(time) - 1")
         names = ["time[last]", "v(vdda)[last]"]
         for piece in self.slices:
             names += [f"v(q_{piece.name})[last]", f"v(x{piece.name}.a1)[last]", f"v(x{piece.name}.a2)[last]"]
         end, supply, *outputs = session.values(names)
-        if ended != "decision":
-            check_end(end, CYCLE)
+        if complete:
+            check_end(end, stop)
         if abs(supply - phase.vdd) > 1e-6:
             raise RecordError(f"the supply is {supply:g} V, not {phase.vdd:g} V")
         decisions = {}
         for index, piece in enumerate(self.slices):
-            if ended != "decision" and 0.2 * phase.vdd <= outputs[3 * index] <= 0.8 * phase.vdd:
+            if complete and 0.2 * phase.vdd <= outputs[3 * index] <= 0.8 * phase.vdd:
                 session.note(f"slice {piece.name} left Q at {outputs[3 * index]:.3f} V")
             q, a1, a2 = outputs[3 * index:3 * index + 3]
             try:
-                decisions[piece.name] = classify(piece.kind, q, a1, a2, phase.vdd, ended != "decision")
+                decisions[piece.name] = classify(piece.kind, q, a1, a2, phase.vdd, complete)
             except RecordError as error:
                 raise RecordError(f"slice {piece.name} at {end * 1e9:.3f} ns: {error}") from None
         if phase.first:
@@ -503,10 +521,74 @@ class Searcher:
         return {name: search.threshold for name, search in searches.items()}
 
 
-def open_search(folder, header, netlist, slices, vdd, bias, loads=Loads(), name="search"):
+class ClockedSearcher(Searcher):
+    """Decisions of the slices of one search deck, one clock cycle each, in one transient a phase.
+
+    The transient pauses at the end of every cycle, where the decisions are read and the held inputs
+    and codes of the next cycle are set, so only the first decision of a phase pays for an operating
+    point, and each decision sees the kicks of the cycles before it, as in the converter. The time
+    step is bounded by `largest`, which the quiet reset phase runs at."""
+
+    cycles: int = 0
+    limit: int = CLOCKED_CYCLES
+    largest: float = None
+    settle: int = 0
+
+    def __post_init__(self):
+        super().__post_init__()
+        self.stops = False
+
+    def enter(self, vdd, temp, bias, taps):
+        """A phase at the supply, bias and temperature the transient already runs at goes on in it,
+        and any other starts a new transient after a reset."""
+        wanted = (vdd, tuple(bias[node] for node in BIAS_NODES))
+        if self.cycles and wanted == self.loaded and temp == self.phase.temp:
+            self.session.note(f"phase at {vdd} V and {temp} C, going on from cycle {self.cycles}")
+            self.phase = Phase(vdd, temp, bias, taps, first=False)
+            return
+        if self.cycles and wanted == self.loaded:
+            # a stop can't be set before the time where the last phase paused
+            self.session.command("reset")
+        super().enter(vdd, temp, bias, taps)
+        self.cycles = 0
+
+    def advance(self):
+        """Runs the transient on to the end of the next clock cycle."""
+        phase, session = self.phase, self.session
+        if self.cycles == self.limit:
+            raise RecordError(f"a transient at {phase.vdd:g} V and {phase.temp:g} C needs more than {self.limit} clock cycles")
+        end = self.cycles * PERIOD + CYCLE
+        session.command("delete all", f"stop when time > {end:g}")
+        if self.cycles == 0:
+            text = session.command(f"tran {self.step:g} {self.limit * PERIOD:g} 0 {self.largest or self.step:g}")
+        else:
+            text = session.command("resume")
+        self.cycles += 1
+        session.note(f"cycle {self.cycles} paused at {end * 1e9:.2f} ns")
+        seen = temperatures(text)
+        if any(abs(value - phase.temp) > 0.01 for value in seen) or (self.cycles == 1 and not seen):
+            raise RecordError(f"a decision ran at {seen} C, not {phase.temp:g} C")
+        if how_it_ended(text) != "time":
+            raise RecordError(f"cycle {self.cycles} did not pause at {end * 1e9:.2f} ns")
+        return end
+
+    def decide(self, held, codes):
+        settings = self.settings(held, codes)
+        if settings:
+            self.session.command(*settings)
+        # cycles to let the trim references recover from a change of codes
+        if self.cycles and any(line.startswith("alter vb_") for line in settings):
+            for _ in range(self.settle):
+                self.advance()
+        end = self.advance()
+        self.transients += 1
+        return self.read(end, complete=True)
+
+
+def open_search(folder, header, netlist, slices, vdd, bias, loads=Loads(), name="search", hold_q=True):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(search_deck(Path(header).resolve(), Path(netlist).resolve(), slices, vdd, bias, loads))
+    deck.write_text(search_deck(Path(header).resolve(), Path(netlist).resolve(), slices, vdd, bias, loads, hold_q=hold_q))
     return Session(deck, folder / f"{name}.log")
 
 
@@ -517,7 +599,9 @@ def run_search(folder, header, netlist, magnitudes=MAGNITUDES_MV):
     point = settled_point(folder, header, netlist, 1.8, 27)
     taps = [point[f"tap{k}"] for k in range(1, SLICES + 1)]
     slices = production_slices()
-    with open_search(folder, header, netlist, slices, 1.8, point) as session:
+    # Nothing stops on a decision, so Q need not start low, which makes each operating point about
+    # seven times cheaper; the 31 codes of a mismatch sample at tt came out the same either way.
+    with open_search(folder, header, netlist, slices, 1.8, point, hold_q=False) as session:
         searcher = Searcher(session, slices, 1.8, point, step=PRODUCTION_STEP)
         searcher.enter(1.8, 27, point, taps)
         searches = searcher.codes_at_taps(magnitudes)

@@ -65,10 +65,24 @@ signoff: setup rtl layout
 # From a finished sign-off's run folders, e.g. make plots OUT=build/signoff/nelta PNG=doc
 OUT ?= build/signoff/nelta
 PNG ?= build/plots
-.PHONY: plots
+.PHONY: plots datasheet linearity-sweep
 
 plots: setup
 	$(PYTHON) scripts/datasheet_plots.py $(OUT) $(PNG)
+
+# The datasheet's plots and table of rows from a CI run's outputs, e.g.
+# make datasheet OUT=/path/to/clone/build/signoff/nelta RUN=abc1234
+datasheet: setup
+	test -n "$(RUN)" || { echo "give RUN, the commit of the CI run"; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py $(OUT) doc
+	$(PYTHON) scripts/datasheet_rows.py $(RUN) $(OUT)/spec/values.csv doc/datasheet.md
+
+# LONG SWEEPS
+# All 40 mismatch samples of a corner through the linearity bench and the model, about 200
+# core-minutes, too long for CI: make linearity-sweep CORNER=tt
+CORNER ?= tt
+linearity-sweep: setup rtl layout
+	signoff sim $(CONFIG) linearity --corner $(CORNER) --samples 40 --out build/signoff/sweep_$(CORNER)
 
 # ENCODER CHECKS
 build/rtl/encoder_late_slice.vvp: rtl/nelta_encoder.sv benches/encoder_late_slice_tb.sv

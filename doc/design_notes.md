@@ -95,6 +95,14 @@ Each entry is a design failure met while building the converter, with its cause 
 
 - **Setup missed by 0.94 ns in the stock flow.** With the flow's defaults, `buffer_ports` put a clkdlybuf4s15 delay cell (about 0.4 ns) on every port, and synthesis used four-high OR and NOR cells (or4, o41a), which took 0.6 ns to 1.1 ns at ss_100C_1v60, where the thermometer lines leave about 2 ns to the register. The port buffers are now buf_2 (`BUFFER_PORTS_ARGS`), and those cells are on the flow's don't-use list. Setup slack is then 0.109 ns and hold slack 0.263 ns at 200 MHz (flow bench, CI of d770ed2). Both corners read the flow's single nominal RC extraction, so the setup slack carries no allowance for worst-case wiring (listed as encoder_rc).
 
+## Model
+
+- **Trim codes changed between clock cycles act only after tens of ns.** The first linearity bench took every decision as the next clock cycle of one running transient, setting codes and held inputs at each cycle's end. On mismatch sample 1 at tt its codes came out about twice those of the production search (3 became 6, 2 became 4, -4 became -6 and 4 became 7), so its NMOS-input slices then sat up to 19.5 mV from their taps, and the thresholds it went on to find at those codes kept moving for another 50 ns, so eight of the fifteen NMOS-input windows had to widen. One idle cycle after each change of codes left the codes as they were (decks outside the repository). Fifteen or sixteen slices switching their trim fingers at once pull the shared trim references away for far longer than a cycle, the way the slices' kicks do after an operating point (Comparator slices, trim references settle for about 100 ns). The bench now finds the codes as the converter's production search does, one transient a decision from the settled operating point, and only the thresholds at the corner come from successive cycles of one transient, with the codes held from its operating point.
+- **Operating point with every Q held low.** The `.ic` lines that start each slice's Q low, which a deck that stops on decisions needs, took the operating point of a 31-slice transient from 5.8 s to 40.6 s (mismatch sample 1 at tt, `rusage`), so one decision of the production search took 66 s to 72 s. Without them the search gave the same 31 codes at a 20 ps step, in 23 s a decision. The production search of the converter benches and the linearity bench's deck now leave them out, and the two- and three-slice decks that stop on decisions keep them.
+- **A decision a transient is too slow for all 31 slices.** With the operating point paid at every decision, a linearity run of eleven decisions took about 12 minutes. The thresholds at the corner now come from one transient of six clock cycles whose reset phase runs at a 100 ps largest step, 15 s to 20 s a cycle at tt, and a run took 4.7 minutes of one core at tt (11 decisions in 212 s to 225 s, the model's parameters in 56 s to 61 s, the model in 4 s, `signoff sim` of two samples). The 100 ps step of the threshold cycles was not compared with a 20 ps one on the same die.
+- **Held error of the T/H on its own.** The parameter deck, with the slices' front ends on H but no slices deciding, puts the held gain 1.79 % low and H 10.6 mV low at 0.8 V (tt), where the ladder was drawn for 2.35 % and -3.8 mV from probes of the core. The model takes the deck's values, so its mid-scale thresholds carry about 6.8 mV that the core does not show. Not fixed.
+- **Decision-time fit.** The fit of tau ln(swing / overdrive) to the delays from the latch edge to Q takes in the preamp's and the SR latch's fixed delay, so its swing reads 13 V to 1.2e6 V and means nothing on its own; only the delays it gives at small overdrives are used.
+
 ## Crossed corners
 
 Each block's shortest bench was run once outside CI at four crossings that the specification's ranges allow: ss at 1.71 V and -40 C with low resistance and capacitance, ff at 1.89 V and 85 C with high resistance and capacitance (a configuration outside the repository that adds these two corners to `signoff/nelta.toml`), ss at 1.89 V and -40 C and ff at 1.71 V and 85 C (`signoff sim --at vdd=...` on ss_cold and ff_hot), all with `--samples 0`. The th, startup and ladder figures are from the netlists of this release before the layout; the clkgen figures are from its bench before the phase loads of the drawn slices were added and its last stages widened. The comparator and trim figures are from the drawn slices of commit 875f063, nominal devices.

@@ -67,8 +67,11 @@ First review
        the PMOS slice) is caught by row trim_range.
    * - The planted faults rerun their rows at every corner, which took CI to 34 to 70 minutes.
      - serious
-     - Search benches hold a whole sample in one deck; the budget includes the faults.
-     - CI prints its wall time and each bench's run time.
+     - Search benches hold a whole sample in one deck; the budget includes the faults. The
+       circuit fault that moves a model figure is aimed at the params bench (row th_pole, four
+       runs of about a minute), not at the 24 linearity runs.
+     - CI prints its wall time and each bench's run time; faults th_sample_cap (row th_pole)
+       and encoder_majority_term (row encoder_bench).
    * - Body effect moves the switch threshold by 0.15 V to 0.17 V over the range at ss_cold,
        and a 0.8 GHz bandwidth attenuates 96.875 MHz by 0.73 %.
      - minor
@@ -294,7 +297,11 @@ was run again on a clean clone on another machine of the same kind.
      - Confirm the cause with a slice deck whose held input floats on the sampling
        capacitor with the array's load.
      - a run at tt outside CI refuted it: a floating held input moves the thresholds by
-       -0.1 mV to -0.8 mV (design notes). The cause stays open.
+       -0.1 mV to -0.8 mV (design notes). The linearity bench now takes the model's
+       thresholds from clock cycles of a running transient, where the trim step of a
+       PMOS-input slice differs from the production search's while the trim references
+       settle (design notes, Model); rows dnl, inl and model_agreement. The cause in the core
+       is still not confirmed.
    * - Tap 16 sits at 0.791 V, below 0.8 V, and its NMOS-input slice loses its tail at
        ss_cold for a die 23 mV low before trim.
      - serious

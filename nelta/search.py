@@ -33,6 +33,9 @@ PERIOD = 5e-9
 # A clocked transient stops after this many clock cycles at most.
 CLOCKED_CYCLES = 32
 
+# Held inputs of a clocked transient's first cycle above those of its first decision
+WAKE = 25e-3
+
 # Fixed time step of a decision. The production search of the converter's nominal slices takes
 # 20 ps, which gave the same 31 codes as 10 ps on the tt, ss and ff models. Thresholds keep 10 ps:
 # at 20 ps one ff_hot trim sample at code 6 read its offset after trim 0.57 mV high.
@@ -573,6 +576,13 @@ class ClockedSearcher(Searcher):
         return end
 
     def decide(self, held, codes):
+        if self.cycles == 0:
+            # Without Q held low the SR latches leave the operating point between the rails, and a
+            # first decision near a threshold can leave one there (slice 6 of an ss_cold sample), so a
+            # first cycle an LSB above every held input sets them before any decision is read.
+            lead = {name: value + WAKE for name, value in held.items() if value is not None}
+            self.session.command(*self.settings(lead, codes))
+            self.advance()
         settings = self.settings(held, codes)
         if settings:
             self.session.command(*settings)

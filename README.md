@@ -16,7 +16,7 @@ The sampler is a bootstrapped NMOS switch with bottom-plate sampling onto 0.8 pF
 
 ## Results
 
-Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and every transistor bench simulates their extraction. The drawn-slice figures below are from the CI sign-off run of commit d770ed2 on a clean clone with an empty HOME (`signoff run signoff/nelta.toml`, corners tt, ss_cold, ss_hot and ff_hot). The schematic column is the CI run of commit 21065e9, before the layout, the graded trim and the production codes.
+Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and every transistor bench simulates their extraction. The drawn-slice figures below are from the CI sign-off run of commit 53f8aaf on a clean clone with an empty HOME (`signoff run signoff/nelta.toml`, corners tt, ss_cold, ss_hot and ff_hot). The schematic column is the CI run of commit 21065e9, before the layout, the graded trim and the production codes. The model rows run the real-number model on thresholds and parameters that the linearity and params benches measure on the extracted slices.
 
 | Row | Limit | Schematic, worst corner (CI of 21065e9) | Drawn slices, tt | Drawn slices, worst corner | Bench |
 |---|---|---|---|---|---|
@@ -35,8 +35,16 @@ Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and 
 | Largest code error, 128-sample sine | at most 1 LSB | 1 LSB (all) | 1 LSB | 1 LSB (every corner) | sine |
 | Analog power, ladder included | at most 16 mW | 6.97 mW (tt) | 12.4 mW | | sine |
 | Trim-wiring run (own row) | 0 slices | not built | 0 | | wiring |
+| DNL after trim, code density, model, 6 samples a corner | within 0.5 LSB | not built | 0.69 LSB | 0.69 LSB (tt), not met | linearity |
+| INL after trim, end-point, model, 6 samples a corner | within 0.5 LSB | not built | 0.65 LSB | 0.77 LSB (ff_hot), not met | linearity |
+| SNDR at 96.92 MHz, model, 6 samples a corner | at least 26.5 dB | not built | 30.8 dB | 29.9 dB (ff_hot) | linearity |
+| SNDR at 20.36 MHz, model (stretch) | at least 28.5 dB | not built | 30.8 dB | 29.9 dB (ff_hot) | linearity |
+| Model against transistors, SNDR of the 128-sample sine | within 1.5 dB | not built | 0.05 dB | 0.55 dB (ff_hot) | sine |
+| T/H pole in track (own row) | at least 0.33 GHz | not built | 1.52 GHz | 1.24 GHz (ss_hot) | params |
+| Held gain error (own row) | -3.9 % to -0.8 % | not built | -1.79 % | -1.87 % (ff_hot) | params |
 | Encoder late-slice check (own row) | 0 misses | 0 | 0 (logic) | | encoder_late |
 | Encoder output bits unknown after reset | 0 | not built | 0 (logic) | | encoder |
+| Encoder bubble bench around the model, failures | 0 | not built | 0 (logic) | | encoder |
 | Encoder setup and hold slack at 200 MHz, slow and fast Liberty | at least 0 ns | not built | 0.109 ns and 0.263 ns | | flow |
 | Encoder routing DRC and antenna violations | 0 | not built | 0 | | flow |
 | Encoder power at tt_025C_1v80 | at most 16 mW | not built | 0.213 mW | | flow |
@@ -69,15 +77,15 @@ Each trim code is sign and magnitude. Bit 3 set raises the slice's threshold and
 | `layout/` | The Magic script that draws both slices and their 31-slice array, and the script that renders the layout PNGs in `doc/` (`make layout-png`) |
 | `rtl/` | The encoder in SystemVerilog |
 | `flow/` | The stock OpenROAD flow's configuration, SDC and timing and power scripts for the encoder (`make encoder-flow`, driven by `scripts/encoder_flow.py`) |
-| `model/` | The real-number model of the converter in SystemVerilog, around the encoder RTL, run in Icarus by `nelta/model.py` |
-| `benches/` | ngspice decks of every bench, the encoder's late-slice check, reset test and replay testbench; `th_load.inc` is generated from the slice netlists by `scripts/make_th_load.py` |
-| `nelta/` | Measurement code and drivers of the command benches (production search, converter records, trim wiring, spectra, code matching, stimulus phase, code density, model runs), with tests in `tests/` and the planted faults in `tests/faults/` |
+| `model/` | The real-number model of the converter in SystemVerilog, around the encoder RTL, run in Icarus by `nelta/model.py`; its parameters come from `nelta/params.py` and its thresholds from the linearity bench, `nelta/die.py` |
+| `benches/` | ngspice decks of every bench, the encoder's late-slice check, reset test, bubble bench and replay testbench; `th_load.inc` is generated from the slice netlists by `scripts/make_th_load.py` |
+| `nelta/` | Measurement code and drivers of the command benches (production search, converter records, trim wiring, spectra, code matching, stimulus phase, the linearity bench, the model's parameters, code density, model runs, the datasheet's data), with tests in `tests/` and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
-| `doc/` | Design review, design notes and datasheet |
+| `doc/` | Design review, design notes and datasheet; the datasheet's plots and its table of rows are generated from a CI run's outputs by `scripts/datasheet_plots.py` and `scripts/datasheet_rows.py` (`make datasheet`) |
 
 ## Tools
 
-The project needs ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout (with its Python module for the PNGs), OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (platform sky130hd), Python 3 with NumPy, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+The project needs ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout (with its Python module for the PNGs), OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (platform sky130hd), Python 3 with NumPy and Matplotlib, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 ## Use
 
@@ -88,4 +96,4 @@ On a fresh machine of this kind, two commands do all the set-up that they need:
 
 `make layout` draws the slices alone.
 
-`make bench-NAME CORNER=ss_cold` runs one bench at one corner (NAME is one of th, comparator, clkgen, trim, trim_diagnostics, startup, ladder, ramp, sine), `make wiring` runs the trim-wiring run, `make encoder-reset` and `make encoder-flow` run the encoder's reset test and its place-and-route, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests, builds the layout and then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, each bench's run time, the simulation core-minutes and the wall time.
+`make bench-NAME CORNER=ss_cold` runs one bench at one corner (NAME is one of th, comparator, clkgen, trim, trim_diagnostics, startup, ladder, ramp, sine), `make wiring` runs the trim-wiring run, `make encoder-checks` and `make encoder-flow` run the encoder's reset test and bubble bench and its place-and-route, `make linearity-sweep CORNER=tt` runs all 40 mismatch samples of a corner through the linearity bench and the model (200 to 300 core-minutes, not part of CI), `make datasheet OUT=... RUN=...` makes the datasheet's plots and table of rows from a CI run's outputs, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests, builds the layout and then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, each bench's run time, the simulation core-minutes and the wall time.

@@ -40,6 +40,12 @@ Every converter and search run starts from the settled bias of its corner, taken
 
 Codes are found at 27 C and 1.8 V by a binary search on each slice's decision at the tap voltage that the nominal ladder gives it, which ends by keeping the nearer of the two codes that bracket the tap, and no code outside -7 to +7 is applied. They stay fixed at every corner. The trim benches search the PMOS-input slice on tap 16 and the NMOS-input slice on tap 17, the taps with the least headroom for their types, and take both taps from the nominal ladder at 27 C and 1.8 V and at the corner. Every sample ran to its end at every corner. The statistics were computed from the sample logs of each corner.
 
+![Threshold move against trim code, nominal die, every corner](trim_transfer.png)
+
+![Offsets before and after trim, 40 samples a corner](offset_histogram.png)
+
+The plots are made by `scripts/datasheet_plots.py` from the run folders of the CI run named above (`make datasheet`); the trim transfer comes from the nominal trim runs, which step each slice through every code.
+
 ## Encoder
 
 The encoder is synthesised and routed on sky130_fd_sc_hd by the stock OpenROAD flow (`make encoder-flow`), timed at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate. Its SDC puts the thermometer inputs 2.7 ns late and 0.4 ns early against the clock and leaves D 1.0 ns of the cycle. The port buffers are buf_2 cells and the four-high OR and NOR stacks are kept out of synthesis, since the stock delay cells on the ports and those stacks took the slow corner past its setup limit.
@@ -51,8 +57,49 @@ The encoder is synthesised and routed on sky130_fd_sc_hd by the stock OpenROAD f
 | Routing DRC and antenna violations | 0 | encoder_violations, 0 |
 | Power at tt_025C_1v80, 200 MHz, default activity | 0.213 mW | power_encoder |
 | Output bits unknown after reset (Icarus) | 0 | encoder_reset, 0 |
+| Bubble bench around the model: every code up and down, one-cycle latency, 118 single bubbles one and two slices from the boundary in both orders | 0 failures | encoder_bench, 0 |
 
-Both corners read the flow's one nominal RC extraction, so the setup slack has no allowance for worst-case wiring. The routed block is shown in `encoder_layout.png` (`make encoder-png`). The figures are from the CI of d770ed2.
+Both corners read the flow's one nominal RC extraction, so the setup slack has no allowance for worst-case wiring. The bubble bench (`benches/encoder_bubble_tb.sv`) forces each bubble onto the model's thermometer word and checks the code against its own majority rule. A bubble next to the boundary moves the code by one toward it, and one two slices away leaves the code as it is. The routed block is shown in `encoder_layout.png` (`make encoder-png`). The flow figures are from the CI of d770ed2, and the reset test and bubble bench from the CI of 53f8aaf.
+
+## Model and linearity
+
+The real-number model (`model/nelta_model.sv`) follows the converter from VIN to D. The T/H is one pole at its measured bandwidth with its held gain and offset, each of the 31 comparators decides at its measured threshold with Gaussian noise of the measured rms, a decision takes tau ln(swing / overdrive) after the latch edge and a comparator that is not ready by the next rising edge keeps its previous output, and the encoder is the RTL itself. It runs in Icarus from fixed seeds.
+
+The linearity bench (`nelta/die.py`) runs once at each corner for each of six mismatch samples. It finds the production codes of the die's 31 slices at 27 C and 1.8 V in one deck, one transient a decision from the settled operating point, as the converter's production search does. It then measures their thresholds at the corner from six clock cycles of one running transient with the codes held, to 0.5 mV. The model's other parameters are measured on the same netlists by `nelta/params.py`, which the params bench also runs alone at each corner. The model then converts 4096-sample full-scale sines of 1985 cycles (96.92 MHz) and 417 cycles (20.36 MHz). DNL and INL come from code density, end-point, and each run reports the worse of the two records.
+
+| Figure (linearity bench, 6 samples a corner) | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Largest DNL, worst sample, LSB | 0.69 | 0.53* | 0.49 | 0.54 | 0.5 |
+| Largest end-point INL, worst sample, LSB | 0.65 | 0.38* | 0.33 | 0.77 | 0.5 |
+| SNDR at 96.92 MHz, lowest sample, dB | 30.84 | 31.38* | 31.20 | 29.91 | at least 26.5 |
+| SNDR at 20.36 MHz, lowest sample, dB (stretch) | 30.79 | 31.39* | 31.23 | 29.88 | at least 28.5 |
+
+DNL misses on one sample of six at tt (-0.69 LSB), ss_cold and ff_hot (0.53 and 0.54 LSB), and INL on one sample at tt (-0.65 LSB) and at ff_hot (0.77 LSB), so rows dnl and inl are not met. SNDR is met on every sample that gave a value. \* Five samples: ss_cold sample 4 ended without a value, because in the first clock cycle at the corner slice 6 left its SR latch between the rails, which the bench takes for a slice that has lost its gain. Its SR latches started from an operating point without Q held low. The bench now runs one cycle an LSB above every held input before its first decision, and that die then completes outside CI (design notes, Model), but CI has not run it.
+
+| Model parameter (params bench, nominal die) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| T/H pole in track, GHz (row th_pole, at least 0.33) | 1.52 | 1.45 | 1.24 | 1.59 |
+| Held gain error, % (row th_held_gain, -3.9 to -0.8) | -1.79 | -1.72 | -1.75 | -1.87 |
+| Held offset at 0 V, mV | 3.75 | 3.45 | 7.01 | -6.23 |
+| Comparator noise, noisier slice type, uV rms | 433 | 358 | 462 | 533 |
+| Decision time constant of the model, ps | 54.4 | 173 | 74 | 35 |
+| Latch edge after CLK, ns | 1.15 | 1.29 | 1.42 | 1.02 |
+
+The sine bench runs the model on its own 128-sample record, with the thresholds of the nominal slices at their production codes measured at the same corner in the same run (row model_agreement, within 1.5 dB).
+
+| 128-sample sine at 96.875 MHz | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| SNDR, transistors, dB | 31.52 | 31.76 | 31.67 | 31.24 |
+| SNDR, model, dB | 31.56 | 31.82 | 31.80 | 30.69 |
+| Difference, dB | 0.05 | 0.06 | 0.13 | 0.55 |
+
+All figures of this section are from the CI of 53f8aaf.
+
+![DNL and INL of the model at tt, six samples](dnl_inl.png)
+
+![Output spectrum of the model at tt, sample 1, 1985 cycles in 4096 samples](spectrum.png)
+
+The thresholds come from the first six clock cycles after an operating point, while the trim references still settle (design notes, Model). Slices at large codes read up to 14 mV from their taps there, and these set the largest DNL and INL.
 
 ## Figures
 
@@ -72,6 +119,24 @@ Both corners read the flow's one nominal RC extraction, so the setup slack has n
 | Analog power with the ladder, sine record, mW | 12.4 | 9.5 | 11.0 | 16.2 | sine |
 
 The th, comparator, clkgen, startup, ladder, trim and sine figures are from the CI of d770ed2, whose 128-sample stepped ramp at tt matched the ideal quantizer at every sample with no code missing. The th bench now takes steps up to 50 ps at trtol=1, which moved SFDR by less than 0.35 dB against fixed 5 ps steps on the netlist before slice 16 became a PMOS-input slice, and loads H with the slices' own front ends, taken from the slice netlists, and with 0.43 pF of wiring for the held line and the drawn slices. The slice figures are from the same CI run's `signoff/nelta_slice.toml`, which signed off both slices (DRC, LVS, extraction and its delay row).
+
+## Planted faults
+
+Each fault is a patch that the sign-off applies to a copy of the project, and each must fail the row named.
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| `slice_trim_sign` | the NMOS-input slice's sign gates wired as in the PMOS-input slice | trim_range |
+| `th_sample_cap` | the sampling capacitor drawn 200 um long for 20 um | th_pole |
+| `encoder_majority_term` | the bubble correction drops the outer term of its three-input majority | encoder_bench |
+| `ring_contact` (`signoff/nelta_slice.toml`) | the guard-ring bulk pads lose their contacts to metal1, so each PMOS n-well floats apart from its bulk net | LVS |
+
+<!-- faults result -->
+
+## Rows
+
+<!-- rows: generated by scripts/datasheet_rows.py -->
+<!-- end of rows -->
 
 ## Layout
 

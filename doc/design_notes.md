@@ -102,6 +102,8 @@ Each entry is a design failure met while building the converter, with its cause 
 - **A decision a transient is too slow for all 31 slices.** With the operating point paid at every decision, a linearity run of eleven decisions took about 12 minutes. The thresholds at the corner now come from one transient of six clock cycles whose reset phase runs at a 100 ps largest step, 15 s to 20 s a cycle at tt, and a run took 4.7 minutes of one core at tt (11 decisions in 212 s to 225 s, the model's parameters in 56 s to 61 s, the model in 4 s, `signoff sim` of two samples). The 100 ps step of the threshold cycles was not compared with a 20 ps one on the same die.
 - **Held error of the T/H on its own.** The parameter deck, with the slices' front ends on H but no slices deciding, puts the held gain 1.79 % low and H 10.6 mV low at 0.8 V (tt), where the ladder was drawn for 2.35 % and -3.8 mV from probes of the core. The model takes the deck's values, so its mid-scale thresholds carry about 6.8 mV that the core does not show. Not fixed.
 - **Decision-time fit.** The fit of tau ln(swing / overdrive) to the delays from the latch edge to Q takes in the preamp's and the SR latch's fixed delay, so its swing reads 13 V to 1.2e6 V and means nothing on its own; only the delays it gives at small overdrives are used.
+- **A clocked transient's first decision left an SR latch between the rails.** In the CI run of commit 53f8aaf the linearity run of ss_cold sample 4 ended without a value: in the first clock cycle at the corner slice 6 left Q at 0.976 V with its latch back in reset, which the search takes for a slice that has lost its gain. Without Q held low the SR latches leave the operating point at their balance point, and a decision near the threshold in the first cycle did not pull that one off it. A clocked transient now runs one cycle with every held input an LSB above that of its first decision, which sets every SR latch, before it reads any decision.
+- **DNL and INL of the running converter miss at tt (not fixed).** On tt sample 4 the linearity bench reads a DNL of -0.69 LSB at code 9 and an INL of -0.65 LSB at slice 15 (signoff sim before CI). Slices 10 and 15 carry code -6, and in the six clock cycles after the operating point their thresholds sit 14.2 mV below their taps, where the production search, which decides each cycle from the operating point, left them within 6 mV of them. Two more runs of that die outside CI (decks outside the repository) show where it comes from. With 20 idle cycles (100 ns) before the threshold cycles, the PMOS-input slices read -10.5 mV to +9.1 mV from their taps (slices 10 and 15 now +9.1 mV), an adjacent difference of 0.73 LSB. With each threshold decision a transient from the operating point, as the production search takes them, they read -6.3 mV to +2.3 mV and the largest adjacent difference is 0.33 LSB. So the trim step of a running PMOS-input slice differs from the one that the production search sees, first larger and after about 100 ns smaller, while the shared trim references settle under the slices' kicks (Comparator slices, trim references settle for about 100 ns). A search on a running die would need each code change to settle for tens of ns, and the trim references a stiffer drive. The rows stay open.
 
 ## Crossed corners
 

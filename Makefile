@@ -78,7 +78,7 @@ datasheet: setup
 	$(PYTHON) scripts/datasheet_rows.py $(RUN) $(OUT)/spec/values.csv doc/datasheet.md
 
 # LONG SWEEPS
-# All 40 mismatch samples of a corner through the linearity bench and the model, about 200
+# All 40 mismatch samples of a corner through the linearity bench and the model, 200 to 300
 # core-minutes, too long for CI: make linearity-sweep CORNER=tt
 CORNER ?= tt
 linearity-sweep: setup rtl layout

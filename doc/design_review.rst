@@ -313,9 +313,11 @@ was run again on a clean clone on another machine of the same kind.
      - serious
      - A cheaper converter cycle and trim sample, trim diagnostics on fewer samples, a
        measured th step, longest runs first.
-     - CI prints its core-minutes and wall time (56 minutes and 344 core-minutes in the CI run
-       of commit d770ed2); ``signoff/pending`` holds what is not met (run_budget) and that
-       signoff queues the records after the trim runs (run_order).
+     - CI prints its core-minutes and wall time (148 minutes and 1007 core-minutes in
+       the CI run of commit 53f8aaf, with the model's benches, on a machine where eight runs
+       in parallel each take two to three times as long as alone); ``signoff/pending`` holds
+       what is not met (run_budget) and that signoff queues the records after the trim and
+       linearity runs (run_order).
    * - The layout script is close to a small placer and router, and 15 fF to 23 fF of wiring
        on each latch node doubles the regeneration time constant.
      - minor

@@ -87,7 +87,10 @@ def table(rows, values, run):
     for row in rows:
         name = row["name"]
         if name not in values:
-            raise SystemExit(f"row {name} has no values in the run")
+            # a row whose runs the sign-off voided has no values, and the table says so
+            lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | no value | | | | "
+                         f"{SOURCES.get(row['figure'].split('.')[0], TRANSISTORS)} | not judged, a run failed |")
+            continue
         found = values[name]
         units = {unit for _, _, unit in found}
         if len(units) != 1:

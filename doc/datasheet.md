@@ -1,18 +1,18 @@
 # NELTA datasheet
 
-NELTA is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 with per-comparator offset trim. The input is single-ended from 0.4 V to 1.2 V (1 LSB = 25 mV), the supply is 1.71 V to 1.89 V and the junction temperature -40 C to 85 C. Both comparator slices are drawn, and every figure below comes from their extraction unless it says otherwise. Each figure names its run. "CI of d770ed2" is `signoff run signoff/nelta.toml` as `.ci/run` runs it on a clean clone of that commit with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and ff_hot (ff, 1.89 V, 85 C). The trim figures are from its 40 sample logs of the trim bench and 10 of the trim diagnostics bench at each corner.
+NELTA is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 with per-comparator offset trim. The input is single-ended from 0.4 V to 1.2 V (1 LSB = 25 mV), the supply is 1.71 V to 1.89 V and the junction temperature -40 C to 85 C. Both comparator slices are drawn, and every figure below comes from their extraction unless it says otherwise. Each figure names its run. "CI of 53f8aaf" is `signoff run signoff/nelta.toml` as `.ci/run` runs it on a clean clone of that commit with an empty HOME, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and ff_hot (ff, 1.89 V, 85 C). The trim figures are from its 40 sample logs of the trim bench and 10 of the trim diagnostics bench at each corner.
 
 ## Operation
 
-CLK samples the input on its rising edge. In the clkgen bench of the CI of d770ed2 (loaded with the drawn slices' phase rails), PHI_B falls 0.126 ns after the CLK crossing at tt (0.121 ns to 0.160 ns over the corners) and PHI_T 0.162 ns after it. The bottom plate is grounded again when PHI_B returns high, at 0.55 ns at tt. Only then are the preamps released, the PMOS-input ones at 0.77 ns and the NMOS-input ones at 0.84 ns at tt. The latch clocks follow at 1.13 ns (PMOS-input slices) and 1.15 ns (NMOS-input slices) at tt, which leaves the preamps 0.36 ns and 0.31 ns to settle (0.23 ns and 0.18 ns at ss_cold, 0.45 ns and 0.38 ns at ss_hot). The SR latches hold the thermometer code until the next decision. The encoder registers the Gray code on the next rising CLK edge, so D[4:0] carries a sample one cycle after it was taken.
+CLK samples the input on its rising edge. In the clkgen bench of the CI of 53f8aaf (loaded with the drawn slices' phase rails), PHI_B falls 0.126 ns after the CLK crossing at tt (0.121 ns to 0.160 ns over the corners) and PHI_T 0.162 ns after it. The bottom plate is grounded again when PHI_B returns high, at 0.55 ns at tt. Only then are the preamps released, the PMOS-input ones at 0.77 ns and the NMOS-input ones at 0.84 ns at tt. The latch clocks follow at 1.13 ns (PMOS-input slices) and 1.15 ns (NMOS-input slices) at tt, which leaves the preamps 0.36 ns and 0.31 ns to settle (0.23 ns and 0.18 ns at ss_cold, 0.45 ns and 0.38 ns at ss_hot). The SR latches hold the thermometer code until the next decision. The encoder registers the Gray code on the next rising CLK edge, so D[4:0] carries a sample one cycle after it was taken.
 
 Slices 1 to 16 have PMOS-input preamps and slices 17 to 31 NMOS-input ones, so every tap below 0.8 V has a PMOS-input pair. With H swept 90 mV either side of the tap, which covers the trim range and 3 sigma of offset before trim, the preamp tail current falls by at most 0.86 % on the PMOS-input slice at tap 16 and 2.49 % on the NMOS-input slice at tap 17, both at ss_cold (comparator bench, rows cmp_tail_fall_p and cmp_tail_fall_n, at most 5 %).
 
-The ladder is 32 segments of 25 ohm, the first one 0.8 of a segment long, with a short end segment at VREFP, and draws about 1 mA from the references. The first and the end segment set the string's span and offset so that each tap sits where the converter's slices, at their production codes, decide for an input at the ideal threshold at tt. The taps sit 4.4 mV (T1) to 13.6 mV (T31) below the ideal thresholds (ladder bench, CI of d770ed2). This takes up the held value's error at the latch edge and an offset that the PMOS-input slices show in the core, whose cause is still open (design notes).
+The ladder is 32 segments of 25 ohm, the first one 0.8 of a segment long, with a short end segment at VREFP, and draws about 1 mA from the references. The first and the end segment set the string's span and offset so that each tap sits where the converter's slices, at their production codes, decide for an input at the ideal threshold at tt. The taps sit 4.4 mV (T1) to 13.6 mV (T31) below the ideal thresholds (ladder bench, CI of 53f8aaf). This takes up the held value's error at the latch edge and an offset that the PMOS-input slices show in the core, whose cause is still open (design notes).
 
 ## Bias and start-up
 
-Two constant-gm loops set VBN and VBP. From the zero-current state the bias current reaches 98 % of its settled value in the times below, and 2 us after a 1 us supply ramp it is within 1 % of its operating-point value at every corner (startup bench, CI of d770ed2). A step of a tenth of the unit current into either loop moves its output current by 4 % to 11 % over the corners with no overshoot (row bias_ringing, at most 0.1, reads below 3e-7).
+Two constant-gm loops set VBN and VBP. From the zero-current state the bias current reaches 98 % of its settled value in the times below, and 2 us after a 1 us supply ramp it is within 1 % of its operating-point value at every corner (startup bench, CI of 53f8aaf). A step of a tenth of the unit current into either loop moves its output current by 4 % to 11 % over the corners with no overshoot (row bias_ringing, at most 0.1, reads below 3e-7).
 
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ The encoder is synthesised and routed on sky130_fd_sc_hd by the stock OpenROAD f
 | Output bits unknown after reset (Icarus) | 0 | encoder_reset, 0 |
 | Bubble bench around the model: every code up and down, one-cycle latency, 118 single bubbles one and two slices from the boundary in both orders | 0 failures | encoder_bench, 0 |
 
-Both corners read the flow's one nominal RC extraction, so the setup slack has no allowance for worst-case wiring. The bubble bench (`benches/encoder_bubble_tb.sv`) forces each bubble onto the model's thermometer word and checks the code against its own majority rule. A bubble next to the boundary moves the code by one toward it, and one two slices away leaves the code as it is. The routed block is shown in `encoder_layout.png` (`make encoder-png`). The flow figures are from the CI of d770ed2, and the reset test and bubble bench from the CI of 53f8aaf.
+Both corners read the flow's one nominal RC extraction, so the setup slack has no allowance for worst-case wiring. The bubble bench (`benches/encoder_bubble_tb.sv`) forces each bubble onto the model's thermometer word and checks the code against its own majority rule. A bubble next to the boundary moves the code by one toward it, and one two slices away leaves the code as it is. The routed block is shown in `encoder_layout.png` (`make encoder-png`). The figures are from the CI of 53f8aaf.
 
 ## Model and linearity
 
@@ -118,7 +118,7 @@ The thresholds come from the first six clock cycles after an operating point, wh
 | 128-sample sine: SNDR, dB / fitted aperture, ps | 31.5 / 66 | 31.8 / 72 | 31.7 / 72 | 31.2 / 45 | sine |
 | Analog power with the ladder, sine record, mW | 12.4 | 9.5 | 11.0 | 16.2 | sine |
 
-The th, comparator, clkgen, startup, ladder, trim and sine figures are from the CI of d770ed2, whose 128-sample stepped ramp at tt matched the ideal quantizer at every sample with no code missing. The th bench now takes steps up to 50 ps at trtol=1, which moved SFDR by less than 0.35 dB against fixed 5 ps steps on the netlist before slice 16 became a PMOS-input slice, and loads H with the slices' own front ends, taken from the slice netlists, and with 0.43 pF of wiring for the held line and the drawn slices. The slice figures are from the same CI run's `signoff/nelta_slice.toml`, which signed off both slices (DRC, LVS, extraction and its delay row).
+Every figure of this datasheet is from the CI of 53f8aaf unless it names another run. Where compared (th, comparator, clkgen at tt, ladder at tt, startup at ss_cold, the flow, the trim offsets and the four sines) they equal those of the CI of d770ed2, and the 128-sample stepped ramp at tt matched the ideal quantizer at every sample with no code missing. The th bench now takes steps up to 50 ps at trtol=1, which moved SFDR by less than 0.35 dB against fixed 5 ps steps on the netlist before slice 16 became a PMOS-input slice, and loads H with the slices' own front ends, taken from the slice netlists, and with 0.43 pF of wiring for the held line and the drawn slices. The slice figures are from the same CI run's `signoff/nelta_slice.toml`, which signed off both slices (DRC, LVS, extraction and its delay row).
 
 ## Planted faults
 
@@ -136,6 +136,64 @@ Each fault is a patch that the sign-off applies to a copy of the project, and ea
 ## Rows
 
 <!-- rows: generated by scripts/datasheet_rows.py -->
+Figures of the CI of 53f8aaf. The worst value is the one nearest its limit, or the largest for a printed row.
+
+| Row | Limit | Unit | Worst | Where | At tt | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| th_sfdr | at least 40 | dB | 52.57 | ff_hot | 55.42 | 12.57 | transistors, extracted slices | met |
+| cmp_delay | at most 1.5 | ns | 1.301 | ss_cold | 0.523 to 0.94 | 0.199 | transistors, extracted slices | met |
+| cmp_tau | at most 50 | ps | 183.9 | ss_cold | 104.6 | -133.9 | transistors, extracted slices | not met (stretch) |
+| trim_range | at least 30 | mV | 36.3 | ss_hot | 37.97 | 6.301 | transistors, extracted slices | met |
+| offset_after_p | -6 to 6 | mV | 5.087 | ss_cold, 3sigma of 40 samples | -2.984 / 3.989 | 0.9127 | transistors, extracted slices | met |
+| offset_after_n | -6 to 6 | mV | -6.474 | ss_cold, 3sigma of 40 samples | -5.601 / 4.946 | -0.4744 | transistors, extracted slices | not met |
+| offset_before_p | printed | mV | 29.77 | ss_cold, 3sigma of 40 samples | -20.46 / 27.04 |  | transistors, extracted slices | printed (stretch) |
+| offset_before_n | printed | mV | -39.56 | ss_cold, 3sigma of 40 samples | -37.11 / 35.16 |  | transistors, extracted slices | printed (stretch) |
+| bias_startup | 0.98 to 1.02 | ratio | 1 | tt | 1 | 0.02 | transistors, extracted slices | met |
+| ramp_missing_codes | at most 0 | codes | 0 | tt | 0 | 0 | transistors, extracted slices | met |
+| ramp_code_errors | at most 0 | samples | 0 | tt | 0 | 0 | transistors, extracted slices | met |
+| sine_code_errors | at most 0 | samples | 0 | tt | 0 | 0 | transistors, extracted slices | met |
+| sine_missing_codes | at most 0 | codes | 0 | tt | 0 | 0 | transistors, extracted slices | met |
+| sine_max_error | at most 1 | LSB | 1 | tt | 1 | 0 | transistors, extracted slices | met |
+| model_agreement | at most 1.5 | dB | 0.5516 | ff_hot | 0.0472 | 0.9484 | model and transistors, extracted slices | met |
+| dnl | at most 0.5 | LSB | no value | | | | model, on thresholds and parameters of extracted slices | not judged, a run failed |
+| inl | at most 0.5 | LSB | no value | | | | model, on thresholds and parameters of extracted slices | not judged, a run failed |
+| sndr | at least 26.5 | dB | no value | | | | model, on thresholds and parameters of extracted slices | not judged, a run failed |
+| sndr_low | at least 28.5 | dB | no value | | | | model, on thresholds and parameters of extracted slices | not judged, a run failed |
+| power_analog | at most 16 | mW | 12.37 | tt | 12.37 | 3.632 | transistors, extracted slices | met |
+| power_encoder | at most 16 | mW | 0.2134 | tt | 0.2134 | 15.79 | routed encoder | met |
+| encoder_bench | at most 0 | failures | 0 | tt | 0 | 0 | logic | met |
+| encoder_reset | at most 0 | outputs | 0 | tt | 0 | 0 | logic | met |
+| encoder_setup_slack | at least 0 | ns | 0.1093 | tt | 0.1093 | 0.1093 | routed encoder | met |
+| encoder_hold_slack | at least 0 | ns | 0.2632 | tt | 0.2632 | 0.2632 | routed encoder | met |
+| encoder_violations | at most 0 | violations | 0 | tt | 0 | 0 | routed encoder | met |
+| encoder_late_slice | at most 0 | misses | 0 | tt | 0 | 0 | logic | met |
+| th_error_low | printed | mV | -12.68 | ff_hot | -2.815 |  | transistors, extracted slices | printed (stretch) |
+| th_error_high | printed | mV | -27.42 | ff_hot | -16.15 |  | transistors, extracted slices | printed (stretch) |
+| cmp_kick_p | printed | uV | 215.8 | ff_hot | 117.7 |  | transistors, extracted slices | printed (stretch) |
+| cmp_kick_n | printed | uV | 120.4 | ss_cold | 82.66 |  | transistors, extracted slices | printed (stretch) |
+| bias_ringing | at most 0.1 | ratio | 2.383e-07 | ss_cold | 6.91e-08 / 1.481e-07 | 0.1 | transistors, extracted slices | met |
+| cmp_tail_fall_p | at most 5 | % | 0.8641 | ss_cold | 0.3642 | 4.136 | transistors, extracted slices | met |
+| cmp_tail_fall_n | at most 5 | % | 2.486 | ss_cold | 0.8107 | 2.514 | transistors, extracted slices | met |
+| cmp_tap_drift | at most 1 | mV | 0.8127 | ff_hot | 0.4758 | 0.1873 | transistors, extracted slices | met |
+| trim_step_ratio_p | 0.95 to 1.05 | ratio | 1.088 | ss_cold | 0.9999 | -0.0383 | transistors, extracted slices | not met (stretch) |
+| trim_step_ratio_n | 0.95 to 1.05 | ratio | 1.083 | ss_cold | 0.997 | -0.033 | transistors, extracted slices | not met (stretch) |
+| trim_residual_p | printed | mV | 0.9765 | tt, mean of 10 samples | 0.9765 |  | transistors, extracted slices | printed (stretch) |
+| trim_residual_n | printed | mV | -0.8562 | ss_cold, mean of 10 samples | -0.4672 |  | transistors, extracted slices | printed (stretch) |
+| trim_drift_p | -2.5 to 2.5 | mV | 3.475 | ff_hot, 3sigma of 10 samples | -0.247 / 0.247 | -0.9748 | transistors, extracted slices | not met (stretch) |
+| trim_drift_n | -2.5 to 2.5 | mV | 3.167 | ss_cold, 3sigma of 10 samples | -0.2576 / 0.2264 | -0.6671 | transistors, extracted slices | not met (stretch) |
+| trim_step_spread_p | at most 0.0167 | sigma/mean | 0.1296 | ss_cold, sigma/mean of 10 samples | 0.1284 | -0.1129 | transistors, extracted slices | not met (stretch) |
+| trim_step_spread_n | at most 0.0167 | sigma/mean | 0.2069 | ss_cold, sigma/mean of 10 samples | 0.2042 | -0.1902 | transistors, extracted slices | not met (stretch) |
+| trim_range_die | at least 30 | mV | 24.92 | ss_hot sample 7 | 26.25 to 40.61 | -5.081 | transistors, extracted slices | not met |
+| cmp_noise | at most 1000 | uV | 535.9 | ff_hot | 432.1 | 464.1 | transistors, extracted slices | met (stretch) |
+| clkgen_latch_clock | printed | ns | 1.421 | ss_hot | 1.148 |  | transistors, extracted slices | printed (stretch) |
+| ladder_current | printed | uA | 1121 | ff_hot | 985.6 |  | transistors, extracted slices | printed (stretch) |
+| trim_wiring | at most 0 | slices | 0 | tt | 0 | 0 | transistors, extracted slices | met |
+| th_pole | at least 0.33 | GHz | 1.236 | ss_hot | 1.519 | 0.906 | transistors, extracted slices | met |
+| th_held_gain | -3.9 to -0.8 | % | -1.721 | ss_cold | -1.786 | 0.9214 | transistors, extracted slices | met |
+| th_held_offset | printed | mV | 7.009 | ss_hot | 3.75 |  | transistors, extracted slices | printed (stretch) |
+| model_noise | printed | uV | 533.2 | ff_hot | 433.3 |  | transistors, extracted slices | printed (stretch) |
+| decision_tau | printed | ps | 173.2 | ss_cold | 54.37 |  | transistors, extracted slices | printed (stretch) |
+| model_latch_delay | printed | ns | 1.418 | ss_hot | 1.146 |  | transistors, extracted slices | printed (stretch) |
 <!-- end of rows -->
 
 ## Layout

@@ -52,7 +52,7 @@ Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and 
 
 Slice 16 is now a PMOS-input slice, since its tap sits at 0.791 V, below the 0.8 V under which the specification puts PMOS-input pairs, and the comparator and trim benches take their taps from the nominal ladder at the corner (taps 16 and 17, the worst headroom of each type). The NMOS-input slice's offset after trim misses its row at ss_cold by 0.47 mV, and the trim span on 2 to 3 of 10 dies falls below 30 mV at every corner, because the replica preamps spread each die's step by 13 % (PMOS-input) to 20 % (NMOS-input) sigma. The regeneration time constant, a stretch row, is 184 ps at ss_cold against 50 ps, and the code-0 drift and the trim step at ss_cold and ff_hot miss the offset budget's stretch rows. The encoder is placed and routed by the stock OpenROAD flow and meets its timing, violation and power rows, and its reset test leaves no output bit unknown. The real-number model (`model/`) and its code-density and SNDR code run in the tests, but the linearity bench that drives it from each die's measured thresholds, the model rows, the encoder bench around the model and the last two planted faults are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
 
-The sines at the other corners stay within 1 LSB (2 samples off the ideal quantizer and one code absent at ff_hot, none at ss_cold and ss_hot, SNDR 31.2 dB to 31.8 dB), and the analog power reaches 16.2 mW at ff_hot, where the specification states power at typical only. CI took 148 minutes of wall time on 8 cores and 1007 simulation core-minutes (sine 289, linearity 245, trim 192, trim diagnostics 122, ramp 68, th 47, wiring 19, comparator 12, params 5.5, flow 4.4, clkgen, startup, ladder and slice 3.6), against the house limits of 40 minutes and 220 core-minutes with the model and the 45 minutes and 320 core-minutes aimed at (open item run_budget). On this machine a run among eight in parallel takes two to three times as long as alone (a trim sample 66 s to 80 s against 24 s in the CI of d770ed2 on another machine, a linearity run 10 to 12 minutes against 4.7 with two at a time), and the records start only after the trim and linearity runs that signoff queues before them (run_order). The faults check passed all three planted faults in 329 s (slice_trim_sign, th_sample_cap and encoder_majority_term), and signoff/nelta_slice.toml signed off with its layout fault. The sign-off of signoff/nelta.toml ended in SIGNOFF FAIL, so .ci/run exited 1: one of the 24 linearity runs (ss_cold sample 4) ended without a value, which voids rows dnl, inl, sndr and sndr_low, and the wall time is over the 120-minute limit. Commits after 53f8aaf change the documents, the plots and `signoff/pending`, and one line of code: a clocked transient of the linearity bench and the sine's model comparison now starts with one cycle above every held input (design notes, Model), which CI has not run.
+The sines at the other corners stay within 1 LSB (2 samples off the ideal quantizer and one code absent at ff_hot, none at ss_cold and ss_hot, SNDR 31.2 dB to 31.8 dB), and the analog power reaches 16.2 mW at ff_hot, where the specification states power at typical only. CI took 148 minutes of wall time on 8 cores and 1007 simulation core-minutes (sine 289, linearity 245, trim 192, trim diagnostics 122, ramp 68, th 47, wiring 19, comparator 12, params 5.5, flow 4.4, clkgen, startup, ladder and slice 3.6), against the house limits of 40 minutes and 220 core-minutes with the model and the 45 minutes and 320 core-minutes aimed at (open item run_budget). On this machine a run among eight in parallel takes two to three times as long as alone (a trim sample 66 s to 80 s against 24 s in the CI of d770ed2 on another machine, a linearity run 10 to 12 minutes against 4.7 with two at a time), and signoff queues the records after the trim runs and the trim-wiring record after the linearity runs (run_order). The faults check passed all three planted faults in 329 s (slice_trim_sign, th_sample_cap and encoder_majority_term), and signoff/nelta_slice.toml signed off with its layout fault. The sign-off of signoff/nelta.toml ended in SIGNOFF FAIL, so .ci/run exited 1: one of the 24 linearity runs (ss_cold sample 4) ended without a value, which voids rows dnl, inl, sndr and sndr_low, and the wall time is over the 120-minute limit. Commits after 53f8aaf change the documents, the plots, `signoff/pending`, a Makefile comment and the datasheet's table generator, which now lists a row without values, and one piece of product code: a clocked transient of the linearity bench and the sine's model comparison now starts with one cycle above every held input (design notes, Model), which CI has not run.
 
 ## Ports
 

@@ -535,21 +535,14 @@ class ClockedSearcher(Searcher):
     cycles: int = 0
     limit: int = CLOCKED_CYCLES
     largest: float = None
-    settle: int = 0
 
     def __post_init__(self):
         super().__post_init__()
         self.stops = False
 
     def enter(self, vdd, temp, bias, taps):
-        """A phase at the supply, bias and temperature the transient already runs at goes on in it,
-        and any other starts a new transient after a reset."""
-        wanted = (vdd, tuple(bias[node] for node in BIAS_NODES))
-        if self.cycles and wanted == self.loaded and temp == self.phase.temp:
-            self.session.note(f"phase at {vdd} V and {temp} C, going on from cycle {self.cycles}")
-            self.phase = Phase(vdd, temp, bias, taps, first=False)
-            return
-        if self.cycles and wanted == self.loaded:
+        """Each phase starts a transient of its own from the operating point."""
+        if self.cycles and (vdd, tuple(bias[node] for node in BIAS_NODES)) == self.loaded:
             # a stop can't be set before the time where the last phase paused
             self.session.command("reset")
         super().enter(vdd, temp, bias, taps)
@@ -586,10 +579,6 @@ class ClockedSearcher(Searcher):
         settings = self.settings(held, codes)
         if settings:
             self.session.command(*settings)
-        # cycles to let the trim references recover from a change of codes
-        if self.cycles and any(line.startswith("alter vb_") for line in settings):
-            for _ in range(self.settle):
-                self.advance()
         end = self.advance()
         self.transients += 1
         return self.read(end, complete=True)

@@ -21,8 +21,8 @@ Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and 
 | Row | Limit | Schematic, worst corner (CI of 21065e9) | Drawn slices, tt | Drawn slices, worst corner | Bench |
 |---|---|---|---|---|---|
 | Track-and-hold SFDR, 0.8 Vpp at 96.875 MHz | at least 40 dB | 47.2 dB (ff_hot) | 55.4 dB | 52.6 dB (ff_hot) | th |
-| Comparator delay, 12.5 mV overdrive about taps 16 and 17 | at most 1.5 ns | 0.57 ns (ss_cold) | 0.94 ns | 1.30 ns (ss_cold) | comparator |
-| Comparator delay, drawn slices alone | at most 1.5 ns | not drawn | 0.93 ns | 1.32 ns (ss_cold) | slice (`signoff/nelta_slice.toml`) |
+| Comparator delay from PHI_L rising to Q, 12.5 mV overdrive about taps 16 and 17 at code 0, PHI_B and PHI_T on 100 fF (PMOS-input slices latch on the earlier PHI_LB, and the T/H loads both phases more, so the converter's slices are slower) | at most 1.5 ns | 0.57 ns (ss_cold) | 0.94 ns | 1.30 ns (ss_cold) | comparator |
+| Comparator delay, drawn slices alone, from each type's own latch clock to Q, phases from 50 ohm sources with a 0.43 ns preamp window, longer than the clock generator's | at most 1.5 ns | not drawn | 0.93 ns | 1.32 ns (ss_cold) | slice (`signoff/nelta_slice.toml`) |
 | Trim span in each direction, nominal die | at least 30 mV | 37.8 mV (ss_hot) | 38.0 mV | 36.3 mV (ss_hot) | trim |
 | Trim span on every die, 10 samples (own row) | at least 30 mV | not built | 26.2 mV | 24.9 mV (ss_hot), not met | trim_diagnostics |
 | Offset after trim, PMOS-input slice, 3 sigma of 40 samples | within 6 mV | -6.6 mV (ff_hot), no value at ss_cold | -3.0/+4.0 mV | -4.5/+5.1 mV (ss_cold) | trim |
@@ -30,8 +30,8 @@ Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and 
 | Preamp tail current fall over the tap, trim range and 3 sigma (own rows) | at most 5 % | not built | 0.36 % and 0.81 % | 0.86 % and 2.49 % (ss_cold) | comparator |
 | Bias current 2 us after a 1 us supply ramp | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | startup |
 | Bias loop overshoot after a current step (own row) | at most 0.1 | not built | below 2e-7 | below 3e-7 | startup |
-| Codes absent from the 128-sample ramp, ramp samples off the ideal quantizer | 0 and 0 | 0 and 0 (tt) | 0 and 0 | | ramp |
-| Sine samples off the ideal quantizer, codes absent from the sine | 0 and 0 | 0 and 0 (tt) | 0 and 0 | | sine |
+| Codes absent from the 128-sample ramp, ramp samples off the ideal quantizer (0.25 LSB tolerance) | 0 and 0 | 0 and 0 (tt) | 0 and 0 | | ramp |
+| Sine samples off the ideal quantizer (0.25 LSB tolerance), codes absent from the sine | 0 and 0 | 0 and 0 (tt) | 0 and 0 | | sine |
 | Largest code error, 128-sample sine | at most 1 LSB | 1 LSB (all) | 1 LSB | 1 LSB (every corner) | sine |
 | Analog power, ladder included | at most 16 mW | 6.97 mW (tt) | 12.4 mW | | sine |
 | Trim-wiring run (own row) | 0 slices | not built | 0 | | wiring |
@@ -50,9 +50,11 @@ Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and 
 | Encoder power at tt_025C_1v80 | at most 16 mW | not built | 0.213 mW | | flow |
 | Total power, analog and encoder (goal) | at most 16 mW | not built | 12.58 mW | | sine, flow |
 
+A sample counts as a match for either of two neighbouring codes when it lies within 0.25 LSB (6.25 mV) of the threshold between them. A sine with 0 samples off can thus have thresholds up to 0.25 LSB from their ideal values; the stepped ramp places its samples 0.26 to 0.74 LSB into each code, outside that band, so 0 samples off the ramp puts every threshold, as its samples saw it, within 0.26 LSB of its ideal value. The comparator bench times all four cases from PHI_L rising to Q at half supply, although the PMOS-input slices latch on PHI_LB falling, which comes first (1.13 ns against 1.15 ns after CLK at tt, clkgen bench), and it loads PHI_B and PHI_T with 100 fF, less than the T/H presents (the clkgen bench puts 250 fF and 200 fF there for the T/H and its wire), so its preamps are released earlier and have longer to settle. Both make its figures read low for the slices in the converter, and no run of the project times the slices inside the converter.
+
 Slice 16 is now a PMOS-input slice, since its tap sits at 0.791 V, below the 0.8 V under which the specification puts PMOS-input pairs, and the comparator and trim benches take their taps from the nominal ladder at the corner (taps 16 and 17, the worst headroom of each type). The NMOS-input slice's offset after trim misses its row at ss_cold by 0.47 mV, and the trim span on 2 to 3 of 10 dies falls below 30 mV at every corner, because the replica preamps spread each die's step by 13 % (PMOS-input) to 20 % (NMOS-input) sigma. The regeneration time constant, a stretch row, is 184 ps at ss_cold against 50 ps, and the code-0 drift and the trim step at ss_cold and ff_hot miss the offset budget's stretch rows. The encoder is placed and routed by the stock OpenROAD flow and meets its timing, violation and power rows, and its reset test leaves no output bit unknown. The real-number model (`model/`) and its code-density and SNDR code run in the tests, but the linearity bench that drives it from each die's measured thresholds, the model rows, the encoder bench around the model and the last two planted faults are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
 
-The sines at the other corners stay within 1 LSB (2 samples off the ideal quantizer and one code absent at ff_hot, none at ss_cold and ss_hot, SNDR 31.2 dB to 31.8 dB), and the analog power reaches 16.2 mW at ff_hot, where the specification states power at typical only. CI took 148 minutes of wall time on 8 cores and 1007 simulation core-minutes (sine 289, linearity 245, trim 192, trim diagnostics 122, ramp 68, th 47, wiring 19, comparator 12, params 5.5, flow 4.4, clkgen, startup, ladder and slice 3.6), against the house limits of 40 minutes and 220 core-minutes with the model and the 45 minutes and 320 core-minutes aimed at (open item run_budget). On this machine a run among eight in parallel takes two to three times as long as alone (a trim sample 66 s to 80 s against 24 s in the CI of d770ed2 on another machine, a linearity run 10 to 12 minutes against 4.7 with two at a time), and signoff queues the records after the trim runs and the trim-wiring record after the linearity runs (run_order). The faults check passed all three planted faults in 329 s (slice_trim_sign, th_sample_cap and encoder_majority_term), and signoff/nelta_slice.toml signed off with its layout fault. The sign-off of signoff/nelta.toml ended in SIGNOFF FAIL, so .ci/run exited 1: one of the 24 linearity runs (ss_cold sample 4) ended without a value, which voids rows dnl, inl, sndr and sndr_low, and the wall time is over the 120-minute limit. Commits after 53f8aaf change the documents, the plots, `signoff/pending`, a Makefile comment and the datasheet's table generator, which now lists a row without values, and one piece of product code: a clocked transient of the linearity bench and the sine's model comparison now starts with one cycle above every held input (design notes, Model), which CI has not run.
+The sines at the other corners stay within 1 LSB (2 samples off the ideal quantizer with its 0.25 LSB tolerance and one code absent at ff_hot, none at ss_cold and ss_hot, SNDR 31.2 dB to 31.8 dB), and the analog power reaches 16.2 mW at ff_hot, where the specification states power at typical only. CI took 148 minutes of wall time on 8 cores and 1007 simulation core-minutes (sine 289, linearity 245, trim 192, trim diagnostics 122, ramp 68, th 47, wiring 19, comparator 12, params 5.5, flow 4.4, clkgen, startup, ladder and slice 3.6), against the house limits of 40 minutes and 220 core-minutes with the model and the 45 minutes and 320 core-minutes aimed at (open item run_budget). On this machine a run among eight in parallel takes two to three times as long as alone (a trim sample 66 s to 80 s against 24 s in the CI of d770ed2 on another machine, a linearity run 10 to 12 minutes against 4.7 with two at a time), and signoff queues the records after the trim runs and the trim-wiring record after the linearity runs (run_order). The faults check passed all three planted faults in 329 s (slice_trim_sign, th_sample_cap and encoder_majority_term), and signoff/nelta_slice.toml signed off with its layout fault. The sign-off of signoff/nelta.toml ended in SIGNOFF FAIL, so .ci/run exited 1: one of the 24 linearity runs (ss_cold sample 4) ended without a value, which voids rows dnl, inl, sndr and sndr_low, and the wall time is over the 120-minute limit. Commits after 53f8aaf change the documents, the plots, `signoff/pending`, a Makefile comment and the datasheet's table generator, which now lists a row without values, and one piece of product code: a clocked transient of the linearity bench and the sine's model comparison now starts with one cycle above every held input (design notes, Model), which CI has not run.
 
 ## Ports
 

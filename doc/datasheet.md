@@ -108,17 +108,21 @@ The thresholds come from the first six clock cycles after an operating point, wh
 | T/H SFDR, 0.8 Vpp at 96.875 MHz, dB | 55.4 | 53.3 | 54.6 | 52.6 | th |
 | Held value minus input at 0.4 V / 1.2 V, mV | -2.8 / -16.2 | -3.3 / -13.9 | +0.4 / -11.7 | -12.7 / -27.4 | th |
 | Track bandwidth with 50 ohm, GHz | 1.75 | 1.55 | 1.32 | 1.84 | th |
-| Comparator delay, 12.5 mV overdrive about taps 16 and 17, worst of four cases, ns | 0.94 | 1.30 | 1.22 | 0.74 | comparator |
-| Comparator delay, drawn slices alone, ns | 0.93 | 1.32 | 1.18 | 0.71 | slice |
+| Comparator delay from PHI_L rising to Q, 12.5 mV overdrive about taps 16 and 17 at code 0, PHI_B and PHI_T on 100 fF, worst of four cases, ns (the converter's slices are slower; see below) | 0.94 | 1.30 | 1.22 | 0.74 | comparator |
+| Comparator delay, drawn slices alone, from each type's own latch clock to Q, phases from 50 ohm sources with a 0.43 ns preamp window, ns (see below) | 0.93 | 1.32 | 1.18 | 0.71 | slice |
 | Regeneration time constant, ps | 105 | 184 | 131 | 62 | comparator |
 | Comparator noise with the latch, input-referred, uV rms (estimate) | 432 | 357 | 461 | 536 | comparator |
 | Preamp tail current fall over the tap plus and minus 90 mV, PMOS / NMOS, % | 0.36 / 0.81 | 0.86 / 2.49 | 0.60 / 2.17 | 0.44 / 0.82 | comparator |
 | Clock generator power, mW | 2.83 | 2.52 | 2.56 | 3.22 | clkgen |
-| 128-sample sine: samples off the ideal quantizer / largest error, LSB | 0 / 1 | 0 / 1 | 0 / 1 | 2 / 1 | sine |
+| 128-sample sine: samples off the ideal quantizer (0.25 LSB tolerance) / largest error, LSB | 0 / 1 | 0 / 1 | 0 / 1 | 2 / 1 | sine |
 | 128-sample sine: SNDR, dB / fitted aperture, ps | 31.5 / 66 | 31.8 / 72 | 31.7 / 72 | 31.2 / 45 | sine |
 | Analog power with the ladder, sine record, mW | 12.4 | 9.5 | 11.0 | 16.2 | sine |
 
-Every figure of this datasheet is from the CI of 53f8aaf unless it names another run. Where compared (th, comparator, clkgen at tt, ladder at tt, startup at ss_cold, the flow, the trim offsets and the four sines) they equal those of the CI of d770ed2, and the 128-sample stepped ramp at tt matched the ideal quantizer at every sample with no code missing. The th bench now takes steps up to 50 ps at trtol=1, which moved SFDR by less than 0.35 dB against fixed 5 ps steps on the netlist before slice 16 became a PMOS-input slice, and loads H with the slices' own front ends, taken from the slice netlists, and with 0.43 pF of wiring for the held line and the drawn slices. The slice figures are from the same CI run's `signoff/nelta_slice.toml`, which signed off both slices (DRC, LVS, extraction and its delay row).
+Every figure of this datasheet is from the CI of 53f8aaf unless it names another run. Where compared (th, comparator, clkgen at tt, ladder at tt, startup at ss_cold, the flow, the trim offsets and the four sines) they equal those of the CI of d770ed2, and the 128-sample stepped ramp at tt matched the ideal quantizer at every sample, with the tolerance below, with no code missing. The th bench now takes steps up to 50 ps at trtol=1, which moved SFDR by less than 0.35 dB against fixed 5 ps steps on the netlist before slice 16 became a PMOS-input slice, and loads H with the slices' own front ends, taken from the slice netlists, and with 0.43 pF of wiring for the held line and the drawn slices. The slice figures are from the same CI run's `signoff/nelta_slice.toml`, which signed off both slices (DRC, LVS, extraction and its delay row).
+
+A sample counts as a match for either of two neighbouring codes when it lies within 0.25 LSB (6.25 mV) of the threshold between them, taken at the fitted aperture after its sampling edge; the largest error counts codes without that tolerance. A sine with no sample off can thus have thresholds up to 0.25 LSB from their ideal values. The stepped ramp places its samples 0.26, 0.42, 0.58 and 0.74 of the LSB into each code, outside that band, so no sample off the ramp puts every threshold, as its samples saw it, within 0.26 LSB of its ideal value.
+
+The comparator bench times all four cases from PHI_L rising to Q at half supply, although the PMOS-input slices latch on PHI_LB falling, which comes first (1.13 ns against 1.15 ns after CLK at tt, clkgen bench). It loads PHI_B and PHI_T with 100 fF, less than the T/H presents (the clkgen bench puts 250 fF and 200 fF there for the T/H and its wire), so its preamps are released earlier and have longer to settle. Both make its figures read low for the slices in the converter; no run of the project times the slices inside the converter. The slice bench times each slice type from its own latch clock, with every phase driven through 50 ohm from a source that carries the array's load, and gives the preamps 0.43 ns from reset release to the latch clock, more than the clock generator gives them (0.36 ns and 0.31 ns at tt, 0.23 ns and 0.18 ns at ss_cold, clkgen bench), so its figures also read low for the slices in the converter.
 
 ## Planted faults
 
@@ -134,6 +138,8 @@ Each fault is a patch that the sign-off applies to a copy of the project, and ea
 <!-- faults result -->
 
 ## Rows
+
+Row cmp_delay is the comparator bench's delay from PHI_L rising to Q with PHI_B and PHI_T on 100 fF, which reads low for the slices in the converter (Figures). Rows ramp_code_errors and sine_code_errors count samples off the ideal quantizer with its 0.25 LSB tolerance (Figures).
 
 <!-- rows: generated by scripts/datasheet_rows.py -->
 Figures of the CI of 53f8aaf. The worst value is the one nearest its limit, or the largest for a printed row.

@@ -16,7 +16,7 @@ The sampler is a bootstrapped NMOS switch with bottom-plate sampling onto 0.8 pF
 
 ## Results
 
-Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and every transistor bench simulates their extraction. The drawn-slice figures below are from the CI sign-off run of commit 53f8aaf on a clean clone with an empty HOME (`signoff run signoff/nelta.toml`, corners tt, ss_cold, ss_hot and ff_hot). The schematic column is the CI run of commit 21065e9, before the layout, the graded trim and the production codes. The model rows run the real-number model on thresholds and parameters that the linearity and params benches measure on the extracted slices.
+Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and every transistor bench simulates their extraction. The drawn-slice figures below are from the CI sign-off run of commit 53f8aaf on a clean clone with an empty HOME (`signoff run signoff/nelta.toml`, corners tt, ss_cold, ss_hot and ff_hot). The DNL, INL and SNDR rows of the model give the CI run of commit 88be033 where they name it, the first to run the linearity bench as it stands. The schematic column is the CI run of commit 21065e9, before the layout, the graded trim and the production codes. The model rows run the real-number model on thresholds and parameters that the linearity and params benches measure on the extracted slices.
 
 | Row | Limit | Schematic, worst corner (CI of 21065e9) | Drawn slices, tt | Drawn slices, worst corner | Bench |
 |---|---|---|---|---|---|
@@ -35,10 +35,10 @@ Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and 
 | Largest code error, 128-sample sine | at most 1 LSB | 1 LSB (all) | 1 LSB | 1 LSB (every corner) | sine |
 | Analog power, ladder included | at most 16 mW | 6.97 mW (tt) | 12.4 mW | | sine |
 | Trim-wiring run (own row) | 0 slices | not built | 0 | | wiring |
-| DNL after trim, code density, model, 6 samples a corner | within 0.5 LSB | not built | 0.69 LSB | 0.69 LSB (tt), not met | linearity |
-| INL after trim, end-point, model, 6 samples a corner | within 0.5 LSB | not built | 0.65 LSB | 0.77 LSB (ff_hot), not met | linearity |
-| SNDR at 96.92 MHz, model, 6 samples a corner | at least 26.5 dB | not built | 30.8 dB | 29.9 dB (ff_hot) | linearity |
-| SNDR at 20.36 MHz, model (stretch) | at least 28.5 dB | not built | 30.8 dB | 29.9 dB (ff_hot) | linearity |
+| DNL after trim, code density, model, 6 samples a corner | within 0.5 LSB | not built | 0.63 LSB (CI of 88be033) | 0.95 LSB (ff_hot), over 0.5 LSB on 9 of 24 runs, not met (CI of 88be033) | linearity |
+| INL after trim, end-point, model, 6 samples a corner | within 0.5 LSB | not built | 0.501 LSB (CI of 88be033) | 0.81 LSB (ff_hot), over 0.5 LSB on 6 of 24 runs, not met (CI of 88be033) | linearity |
+| SNDR at 96.92 MHz, model, 6 samples a corner | at least 26.5 dB | not built | 30.8 dB (CI of 53f8aaf) | 29.46 dB (ff_hot, CI of 88be033) | linearity |
+| SNDR at 20.36 MHz, model (stretch) | at least 28.5 dB | not built | 30.8 dB (CI of 53f8aaf) | 29.9 dB (ff_hot, CI of 53f8aaf), met in the CI of 88be033 | linearity |
 | Model against transistors, SNDR of the 128-sample sine | within 1.5 dB | not built | 0.05 dB | 0.55 dB (ff_hot) | sine |
 | T/H pole in track (own row) | at least 0.33 GHz | not built | 1.52 GHz | 1.24 GHz (ss_hot) | params |
 | Held gain error (own row) | -3.9 % to -0.8 % | not built | -1.79 % | -1.87 % (ff_hot) | params |
@@ -52,9 +52,11 @@ Both comparator slices are drawn (`layout/nelta_slices.tcl`, `make layout`) and 
 
 A sample counts as a match for either of two neighbouring codes when it lies within 0.25 LSB (6.25 mV) of the threshold between them. A sine with 0 samples off can thus have thresholds up to 0.25 LSB from their ideal values; the stepped ramp places its samples 0.26 to 0.74 LSB into each code, outside that band, so 0 samples off the ramp puts every threshold, as its samples saw it, within 0.26 LSB of its ideal value. The comparator bench times all four cases from PHI_L rising to Q at half supply, although the PMOS-input slices latch on PHI_LB falling, which comes first (1.13 ns against 1.15 ns after CLK at tt, clkgen bench), and it loads PHI_B and PHI_T with 100 fF, less than the T/H presents (the clkgen bench puts 250 fF and 200 fF there for the T/H and its wire), so its preamps are released earlier and have longer to settle. Both make its figures read low for the slices in the converter, and no run of the project times the slices inside the converter.
 
-Slice 16 is now a PMOS-input slice, since its tap sits at 0.791 V, below the 0.8 V under which the specification puts PMOS-input pairs, and the comparator and trim benches take their taps from the nominal ladder at the corner (taps 16 and 17, the worst headroom of each type). The NMOS-input slice's offset after trim misses its row at ss_cold by 0.47 mV, and the trim span on 2 to 3 of 10 dies falls below 30 mV at every corner, because the replica preamps spread each die's step by 13 % (PMOS-input) to 20 % (NMOS-input) sigma. The regeneration time constant, a stretch row, is 184 ps at ss_cold against 50 ps, and the code-0 drift and the trim step at ss_cold and ff_hot miss the offset budget's stretch rows. The encoder is placed and routed by the stock OpenROAD flow and meets its timing, violation and power rows, and its reset test leaves no output bit unknown. The real-number model (`model/`) and its code-density and SNDR code run in the tests, but the linearity bench that drives it from each die's measured thresholds, the model rows, the encoder bench around the model and the last two planted faults are not built yet. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
+Slice 16 is now a PMOS-input slice, since its tap sits at 0.791 V, below the 0.8 V under which the specification puts PMOS-input pairs, and the comparator and trim benches take their taps from the nominal ladder at the corner (taps 16 and 17, the worst headroom of each type). The NMOS-input slice's offset after trim misses its row at ss_cold by 0.47 mV, and the trim span on 2 to 3 of 10 dies falls below 30 mV at every corner, because the replica preamps spread each die's step by 13 % (PMOS-input) to 20 % (NMOS-input) sigma. The regeneration time constant, a stretch row, is 184 ps at ss_cold against 50 ps, and the code-0 drift and the trim step at ss_cold and ff_hot miss the offset budget's stretch rows. The encoder is placed and routed by the stock OpenROAD flow and meets its timing, violation and power rows, and its reset test leaves no output bit unknown. For the model rows the linearity bench measures each die's thresholds on the extracted slices and runs the real-number model (`model/`) on them, and the encoder bench runs around the model. All four planted faults are built and run in CI: a trim sign and a sampling capacitor in the circuits, a majority term in the encoder and a ring contact in the slice layout. Every open item, with its reason, is in `signoff/pending`, and CI prints that list.
 
-The sines at the other corners stay within 1 LSB (2 samples off the ideal quantizer with its 0.25 LSB tolerance and one code absent at ff_hot, none at ss_cold and ss_hot, SNDR 31.2 dB to 31.8 dB), and the analog power reaches 16.2 mW at ff_hot, where the specification states power at typical only. CI took 148 minutes of wall time on 8 cores and 1007 simulation core-minutes (sine 289, linearity 245, trim 192, trim diagnostics 122, ramp 68, th 47, wiring 19, comparator 12, params 5.5, flow 4.4, clkgen, startup, ladder and slice 3.6), against the house limits of 40 minutes and 220 core-minutes with the model and the 45 minutes and 320 core-minutes aimed at (open item run_budget). On this machine a run among eight in parallel takes two to three times as long as alone (a trim sample 66 s to 80 s against 24 s in the CI of d770ed2 on another machine, a linearity run 10 to 12 minutes against 4.7 with two at a time), and signoff queues the records after the trim runs and the trim-wiring record after the linearity runs (run_order). The faults check passed all three planted faults in 329 s (slice_trim_sign, th_sample_cap and encoder_majority_term), and signoff/nelta_slice.toml signed off with its layout fault. The sign-off of signoff/nelta.toml ended in SIGNOFF FAIL, so .ci/run exited 1: one of the 24 linearity runs (ss_cold sample 4) ended without a value, which voids rows dnl, inl, sndr and sndr_low, and the wall time is over the 120-minute limit. Commits after 53f8aaf change the documents, the plots, `signoff/pending`, a Makefile comment and the datasheet's table generator, which now lists a row without values, and one piece of product code: a clocked transient of the linearity bench and the sine's model comparison now starts with one cycle above every held input (design notes, Model), which CI has not run.
+The sines at the other corners stay within 1 LSB (2 samples off the ideal quantizer with its 0.25 LSB tolerance and one code absent at ff_hot, none at ss_cold and ss_hot, SNDR 31.2 dB to 31.8 dB), and the analog power reaches 16.2 mW at ff_hot, where the specification states power at typical only.
+
+The CI run of commit 88be033 exited 0 after 115.5 minutes of wall time on 8 cores and 731 simulation core-minutes, against the house limits of 40 minutes and 220 core-minutes with the model and the 45 minutes and 320 core-minutes aimed at (open item run_budget). A machine of this kind that runs the same benches 1.4 times slower would run past the 120-minute limit of CI. The sign-off of `signoff/nelta.toml` ended in SIGNOFF OPEN with 27 of its 31 rows met. Rows dnl, inl, offset_after_n and trim_range_die stay open, each with its reason in `signoff/pending`, and all 24 linearity runs gave values, so rows sndr and sndr_low were judged and met. The faults check caught all three planted faults of that configuration in 421 s (slice_trim_sign, th_sample_cap and encoder_majority_term), and `signoff/nelta_slice.toml` signed off with its layout fault. On this machine a run among eight in parallel takes two to three times as long as alone (run_budget), and signoff queues the records after the trim runs and the trim-wiring record after the linearity runs (run_order).
 
 ## Ports
 

@@ -65,16 +65,16 @@ Both corners read the flow's one nominal RC extraction, so the setup slack has n
 
 The real-number model (`model/nelta_model.sv`) follows the converter from VIN to D. The T/H is one pole at its measured bandwidth with its held gain and offset, each of the 31 comparators decides at its measured threshold with Gaussian noise of the measured rms, a decision takes tau ln(swing / overdrive) after the latch edge and a comparator that is not ready by the next rising edge keeps its previous output, and the encoder is the RTL itself. It runs in Icarus from fixed seeds.
 
-The linearity bench (`nelta/die.py`) runs once at each corner for each of six mismatch samples. It finds the production codes of the die's 31 slices at 27 C and 1.8 V in one deck, one transient a decision from the settled operating point, as the converter's production search does. It then measures their thresholds at the corner from six clock cycles of one running transient with the codes held, to 0.5 mV. The model's other parameters are measured on the same netlists by `nelta/params.py`, which the params bench also runs alone at each corner. The model then converts 4096-sample full-scale sines of 1985 cycles (96.92 MHz) and 417 cycles (20.36 MHz). DNL and INL come from code density, end-point, and each run reports the worse of the two records.
+The linearity bench (`nelta/die.py`) runs once at each corner for each of six mismatch samples. It finds the production codes of the die's 31 slices at 27 C and 1.8 V in one deck, one transient a decision from the settled operating point, as the converter's production search does. It then measures their thresholds at the corner from six clock cycles of one running transient with the codes held, to 0.5 mV, after a first cycle an LSB above every held input that sets every SR latch. The model's other parameters are measured on the same netlists by `nelta/params.py`, which the params bench also runs alone at each corner. The model then converts 4096-sample full-scale sines of 1985 cycles (96.92 MHz) and 417 cycles (20.36 MHz). DNL and INL come from code density, end-point, and each run reports the worse of the two records.
 
 | Figure (linearity bench, 6 samples a corner) | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Largest DNL, worst sample, LSB | 0.69 | 0.53* | 0.49 | 0.54 | 0.5 |
-| Largest end-point INL, worst sample, LSB | 0.65 | 0.38* | 0.33 | 0.77 | 0.5 |
-| SNDR at 96.92 MHz, lowest sample, dB | 30.84 | 31.38* | 31.20 | 29.91 | at least 26.5 |
-| SNDR at 20.36 MHz, lowest sample, dB (stretch) | 30.79 | 31.39* | 31.23 | 29.88 | at least 28.5 |
+| Largest DNL, worst sample, LSB | 0.63 | 0.55 | 0.62 | 0.95 | 0.5 |
+| Largest end-point INL, worst sample, LSB | 0.501 | 0.38\* | 0.33\* | 0.81 | 0.5 |
+| SNDR at 96.92 MHz, lowest sample, dB | 30.84\* | 31.38\* | 31.20\* | 29.46 | at least 26.5 |
+| SNDR at 20.36 MHz, lowest sample, dB (stretch) | 30.79\* | 31.39\* | 31.23\* | 29.88\* | at least 28.5 |
 
-DNL misses on one sample of six at tt (-0.69 LSB), ss_cold and ff_hot (0.53 and 0.54 LSB), and INL on one sample at tt (-0.65 LSB) and at ff_hot (0.77 LSB), so rows dnl and inl are not met. SNDR is met on every sample that gave a value. \* Five samples: ss_cold sample 4 ended without a value, because in the first clock cycle at the corner slice 6 left its SR latch between the rails, which the bench takes for a slice that has lost its gain. Its SR latches started from an operating point without Q held low. The bench now runs one cycle an LSB above every held input before its first decision, and that die then completes outside CI (design notes, Model), but CI has not run it.
+The figures are from the CI of 88be033, in which all 24 runs gave values, except those marked \*, which are from the CI of 53f8aaf. That run measured the thresholds without the first cycle that sets the SR latches and gave five samples at ss_cold. The CI of 88be033 read DNL over 0.5 LSB on 9 of its 24 runs and INL on 6, so rows dnl and inl are not met. Its worst DNL is 0.95 LSB (ff_hot sample 4) and its worst INL 0.81 LSB (ff_hot sample 5). Its worst INL at ss_cold and ss_hot, its SNDR at 96.92 MHz at the other corners and its SNDR at 20.36 MHz were not kept from that run. It met rows sndr and sndr_low on every run, with the lowest SNDR at 96.92 MHz at 29.46 dB (ff_hot sample 3).
 
 | Model parameter (params bench, nominal die) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -93,13 +93,13 @@ The sine bench runs the model on its own 128-sample record, with the thresholds 
 | SNDR, model, dB | 31.56 | 31.82 | 31.80 | 30.69 |
 | Difference, dB | 0.05 | 0.06 | 0.13 | 0.55 |
 
-All figures of this section are from the CI of 53f8aaf.
+The other figures of this section and both plots are from the CI of 53f8aaf.
 
 ![DNL and INL of the model at tt, six samples](dnl_inl.png)
 
 ![Output spectrum of the model at tt, sample 1, 1985 cycles in 4096 samples](spectrum.png)
 
-The thresholds come from the first six clock cycles after an operating point, while the trim references still settle (design notes, Model). Slices at large codes read up to 14 mV from their taps there, and these set the largest DNL and INL.
+The thresholds come from the first clock cycles after an operating point, while the trim references still settle (design notes, Model). On tt sample 4, in a `signoff sim` run of the bench before the first cycle was added (design notes, Model), slices 10 and 15 at trim code -6 read 14.2 mV below their taps there and set that die's largest DNL and INL. The slices that set the 0.95 LSB at ff_hot were not kept from the CI of 88be033.
 
 ## Figures
 
@@ -140,6 +140,8 @@ Each fault is a patch that the sign-off applies to a copy of the project, and ea
 ## Rows
 
 Row cmp_delay is the comparator bench's delay from PHI_L rising to Q with PHI_B and PHI_T on 100 fF, which reads low for the slices in the converter (Figures). Rows ramp_code_errors and sine_code_errors count samples off the ideal quantizer with its 0.25 LSB tolerance (Figures).
+
+Rows dnl, inl, sndr and sndr_low, which a run without a value left unjudged in the table below, were judged in the CI of 88be033, where dnl and inl are not met at 0.95 LSB and 0.81 LSB (ff_hot) and sndr, at 29.46 dB (ff_hot), and sndr_low are met (Model and linearity).
 
 <!-- rows: generated by scripts/datasheet_rows.py -->
 Figures of the CI of 53f8aaf. The worst value is the one nearest its limit, or the largest for a printed row.
